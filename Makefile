@@ -1,0 +1,29 @@
+# ------------------------------------------------------------------------------
+# Makefile  -  build, test and sign-off of the calibration DAC
+# ------------------------------------------------------------------------------
+
+ROOT  := $(CURDIR)
+BUILD := build
+
+.PHONY: all test signoff run clean
+
+all: logic-cosim logic-cells
+
+include mk/*.mk
+
+# ==============================================================================
+# Checks
+# ==============================================================================
+
+test: logic-test
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/dac.toml
+
+# main job: the whole DAC converting at the typical corner
+run: all
+	signoff sim signoff/dac.toml run --corner tt
+
+clean:
+	rm -rf $(BUILD) spec
