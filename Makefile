@@ -5,7 +5,7 @@
 ROOT  := $(CURDIR)
 BUILD := build
 
-.PHONY: all test signoff run clean
+.PHONY: all test signoff run clean setup
 
 all: logic-cosim logic-cells
 
@@ -27,3 +27,12 @@ run: all
 
 clean:
 	rm -rf $(BUILD) spec
+
+# ==============================================================================
+# Set-up
+# ==============================================================================
+
+# Python packages for the tests and the bench scripts; the EDA tools and the
+# kit come with the machine.
+setup:
+	python3 -m pip install --quiet --no-cache-dir --root-user-action=ignore pytest numpy

@@ -75,3 +75,26 @@ def settled_value(v_previous, v_last):
     H(z) = 1/(2 - z^-1), so the final value is 2 V[n] - V[n-1].
     """
     return 2.0 * _scalar("v_last", v_last) - _scalar("v_previous", v_previous)
+
+
+def extrapolated_value(v_first, v_second, v_third, settled_volts=1e-6):
+    """Final value of a first-order settling sequence from three phi2 ends.
+
+    Each phi2 moves the output a fraction a of the way, with a near 1/2 but
+    set by the real array and Cf. The ratio of successive steps gives 1 - a,
+    so the limit is V3 + (V3 - V2) r / (1 - r) with r = (V3 - V2) / (V2 - V1).
+    A sequence whose steps are both below settled_volts has settled, and its
+    last value is returned, since the ratio of two residues means nothing.
+    """
+    v1 = _scalar("v_first", v_first)
+    v2 = _scalar("v_second", v_second)
+    v3 = _scalar("v_third", v_third)
+    step1, step2 = v2 - v1, v3 - v2
+    if abs(step1) < settled_volts and abs(step2) < settled_volts:
+        return v3
+    if step1 == 0.0:
+        raise ValueError("sequence moved after standing still")
+    ratio = step2 / step1
+    if not 0.0 <= ratio < 0.9:
+        raise ValueError(f"sequence does not settle geometrically (ratio {ratio:.3g})")
+    return v3 + step2 * ratio / (1.0 - ratio)

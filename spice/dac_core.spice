@@ -4,6 +4,9 @@
 * Each side: MSB and LSB sub-arrays sharing one top node through Cs, the OTA's
 * summing node, and Cf. TH buses and their complements are shared by the
 * sides; SEL_P and SEL_N pick the sides that may take their reference.
+* Supplies lead the long port lists: ngspice reads a node named like a
+* parameter (VDD) as that parameter when it stands past about the hundredth
+* node of a subcircuit call.
 
 .subckt dac_core VDD VSS VREFP VREFN VCM CLK STBY THM0 THM1 THM2 THM3 THM4 THM5 THM6 THM7 THM8 THM9 THM10 THM11 THM12 THM13 THM14 THM15 THM16 THM17 THM18 THM19 THM20 THM21 THM22 THM23 THM24 THM25 THM26 THM27 THM28 THM29 THM30 THM31 THM32 THM33 THM34 THM35 THM36 THM37 THM38 THM39 THM40 THM41 THM42 THM43 THM44 THM45 THM46 THM47 THM48 THM49 THM50 THM51 THM52 THM53 THM54 THM55 THM56 THM57 THM58 THM59 THM60 THM61 THM62 THL0 THL1 THL2 THL3 THL4 THL5 THL6 THL7 THL8 THL9 THL10 THL11 THL12 THL13 THL14 THL15 THL16 THL17 THL18 THL19 THL20 THL21 THL22 THL23 THL24 THL25 THL26 THL27 THL28 THL29 THL30 THL31 THL32 THL33 THL34 THL35 THL36 THL37 THL38 THL39 THL40 THL41 THL42 THL43 THL44 THL45 THL46 THL47 THL48 THL49 THL50 THL51 THL52 THL53 THL54 THL55 THL56 THL57 THL58 THL59 THL60 THL61 THL62 SEL_P SEL_N RAZ CLKL OUTP OUTN
 
@@ -145,12 +148,12 @@ xbl61 THL61 TBL61 VDD VSS th_buffer
 xbl62 THL62 TBL62 VDD VSS th_buffer
 
 * P side
-xmsbp TOPP SUMP OUTP VREFP VCM VCMI THM0 THM1 THM2 THM3 THM4 THM5 THM6 THM7 THM8 THM9 THM10 THM11 THM12 THM13 THM14 THM15 THM16 THM17 THM18 THM19 THM20 THM21 THM22 THM23 THM24 THM25 THM26 THM27 THM28 THM29 THM30 THM31 THM32 THM33 THM34 THM35 THM36 THM37 THM38 THM39 THM40 THM41 THM42 THM43 THM44 THM45 THM46 THM47 THM48 THM49 THM50 THM51 THM52 THM53 THM54 THM55 THM56 THM57 THM58 THM59 THM60 THM61 THM62 TBM0 TBM1 TBM2 TBM3 TBM4 TBM5 TBM6 TBM7 TBM8 TBM9 TBM10 TBM11 TBM12 TBM13 TBM14 TBM15 TBM16 TBM17 TBM18 TBM19 TBM20 TBM21 TBM22 TBM23 TBM24 TBM25 TBM26 TBM27 TBM28 TBM29 TBM30 TBM31 TBM32 TBM33 TBM34 TBM35 TBM36 TBM37 TBM38 TBM39 TBM40 TBM41 TBM42 TBM43 TBM44 TBM45 TBM46 TBM47 TBM48 TBM49 TBM50 TBM51 TBM52 TBM53 TBM54 TBM55 TBM56 TBM57 TBM58 TBM59 TBM60 TBM61 TBM62 SEL_P PH1 PH2 PH1D PH1DB PH2D PH2DB VDD VSS msb_array
-xlsbp TOPP OUTP VREFP VCM VCMI THL0 THL1 THL2 THL3 THL4 THL5 THL6 THL7 THL8 THL9 THL10 THL11 THL12 THL13 THL14 THL15 THL16 THL17 THL18 THL19 THL20 THL21 THL22 THL23 THL24 THL25 THL26 THL27 THL28 THL29 THL30 THL31 THL32 THL33 THL34 THL35 THL36 THL37 THL38 THL39 THL40 THL41 THL42 THL43 THL44 THL45 THL46 THL47 THL48 THL49 THL50 THL51 THL52 THL53 THL54 THL55 THL56 THL57 THL58 THL59 THL60 THL61 THL62 TBL0 TBL1 TBL2 TBL3 TBL4 TBL5 TBL6 TBL7 TBL8 TBL9 TBL10 TBL11 TBL12 TBL13 TBL14 TBL15 TBL16 TBL17 TBL18 TBL19 TBL20 TBL21 TBL22 TBL23 TBL24 TBL25 TBL26 TBL27 TBL28 TBL29 TBL30 TBL31 TBL32 TBL33 TBL34 TBL35 TBL36 TBL37 TBL38 TBL39 TBL40 TBL41 TBL42 TBL43 TBL44 TBL45 TBL46 TBL47 TBL48 TBL49 TBL50 TBL51 TBL52 TBL53 TBL54 TBL55 TBL56 TBL57 TBL58 TBL59 TBL60 TBL61 TBL62 SEL_P PH1 PH1D PH1DB PH2D PH2DB VDD VSS lsb_array
+xmsbp VDD VSS TOPP SUMP OUTP VREFP VCM VCMI THM0 THM1 THM2 THM3 THM4 THM5 THM6 THM7 THM8 THM9 THM10 THM11 THM12 THM13 THM14 THM15 THM16 THM17 THM18 THM19 THM20 THM21 THM22 THM23 THM24 THM25 THM26 THM27 THM28 THM29 THM30 THM31 THM32 THM33 THM34 THM35 THM36 THM37 THM38 THM39 THM40 THM41 THM42 THM43 THM44 THM45 THM46 THM47 THM48 THM49 THM50 THM51 THM52 THM53 THM54 THM55 THM56 THM57 THM58 THM59 THM60 THM61 THM62 TBM0 TBM1 TBM2 TBM3 TBM4 TBM5 TBM6 TBM7 TBM8 TBM9 TBM10 TBM11 TBM12 TBM13 TBM14 TBM15 TBM16 TBM17 TBM18 TBM19 TBM20 TBM21 TBM22 TBM23 TBM24 TBM25 TBM26 TBM27 TBM28 TBM29 TBM30 TBM31 TBM32 TBM33 TBM34 TBM35 TBM36 TBM37 TBM38 TBM39 TBM40 TBM41 TBM42 TBM43 TBM44 TBM45 TBM46 TBM47 TBM48 TBM49 TBM50 TBM51 TBM52 TBM53 TBM54 TBM55 TBM56 TBM57 TBM58 TBM59 TBM60 TBM61 TBM62 SEL_P PH1 PH2 PH1D PH1DB PH2D PH2DB msb_array
+xlsbp VDD VSS TOPP OUTP VREFP VCM VCMI THL0 THL1 THL2 THL3 THL4 THL5 THL6 THL7 THL8 THL9 THL10 THL11 THL12 THL13 THL14 THL15 THL16 THL17 THL18 THL19 THL20 THL21 THL22 THL23 THL24 THL25 THL26 THL27 THL28 THL29 THL30 THL31 THL32 THL33 THL34 THL35 THL36 THL37 THL38 THL39 THL40 THL41 THL42 THL43 THL44 THL45 THL46 THL47 THL48 THL49 THL50 THL51 THL52 THL53 THL54 THL55 THL56 THL57 THL58 THL59 THL60 THL61 THL62 TBL0 TBL1 TBL2 TBL3 TBL4 TBL5 TBL6 TBL7 TBL8 TBL9 TBL10 TBL11 TBL12 TBL13 TBL14 TBL15 TBL16 TBL17 TBL18 TBL19 TBL20 TBL21 TBL22 TBL23 TBL24 TBL25 TBL26 TBL27 TBL28 TBL29 TBL30 TBL31 TBL32 TBL33 TBL34 TBL35 TBL36 TBL37 TBL38 TBL39 TBL40 TBL41 TBL42 TBL43 TBL44 TBL45 TBL46 TBL47 TBL48 TBL49 TBL50 TBL51 TBL52 TBL53 TBL54 TBL55 TBL56 TBL57 TBL58 TBL59 TBL60 TBL61 TBL62 SEL_P PH1 PH1D PH1DB PH2D PH2DB lsb_array
 
 * N side
-xmsbn TOPN SUMN OUTN VREFN VCM VCMI THM0 THM1 THM2 THM3 THM4 THM5 THM6 THM7 THM8 THM9 THM10 THM11 THM12 THM13 THM14 THM15 THM16 THM17 THM18 THM19 THM20 THM21 THM22 THM23 THM24 THM25 THM26 THM27 THM28 THM29 THM30 THM31 THM32 THM33 THM34 THM35 THM36 THM37 THM38 THM39 THM40 THM41 THM42 THM43 THM44 THM45 THM46 THM47 THM48 THM49 THM50 THM51 THM52 THM53 THM54 THM55 THM56 THM57 THM58 THM59 THM60 THM61 THM62 TBM0 TBM1 TBM2 TBM3 TBM4 TBM5 TBM6 TBM7 TBM8 TBM9 TBM10 TBM11 TBM12 TBM13 TBM14 TBM15 TBM16 TBM17 TBM18 TBM19 TBM20 TBM21 TBM22 TBM23 TBM24 TBM25 TBM26 TBM27 TBM28 TBM29 TBM30 TBM31 TBM32 TBM33 TBM34 TBM35 TBM36 TBM37 TBM38 TBM39 TBM40 TBM41 TBM42 TBM43 TBM44 TBM45 TBM46 TBM47 TBM48 TBM49 TBM50 TBM51 TBM52 TBM53 TBM54 TBM55 TBM56 TBM57 TBM58 TBM59 TBM60 TBM61 TBM62 SEL_N PH1 PH2 PH1D PH1DB PH2D PH2DB VDD VSS msb_array
-xlsbn TOPN OUTN VREFN VCM VCMI THL0 THL1 THL2 THL3 THL4 THL5 THL6 THL7 THL8 THL9 THL10 THL11 THL12 THL13 THL14 THL15 THL16 THL17 THL18 THL19 THL20 THL21 THL22 THL23 THL24 THL25 THL26 THL27 THL28 THL29 THL30 THL31 THL32 THL33 THL34 THL35 THL36 THL37 THL38 THL39 THL40 THL41 THL42 THL43 THL44 THL45 THL46 THL47 THL48 THL49 THL50 THL51 THL52 THL53 THL54 THL55 THL56 THL57 THL58 THL59 THL60 THL61 THL62 TBL0 TBL1 TBL2 TBL3 TBL4 TBL5 TBL6 TBL7 TBL8 TBL9 TBL10 TBL11 TBL12 TBL13 TBL14 TBL15 TBL16 TBL17 TBL18 TBL19 TBL20 TBL21 TBL22 TBL23 TBL24 TBL25 TBL26 TBL27 TBL28 TBL29 TBL30 TBL31 TBL32 TBL33 TBL34 TBL35 TBL36 TBL37 TBL38 TBL39 TBL40 TBL41 TBL42 TBL43 TBL44 TBL45 TBL46 TBL47 TBL48 TBL49 TBL50 TBL51 TBL52 TBL53 TBL54 TBL55 TBL56 TBL57 TBL58 TBL59 TBL60 TBL61 TBL62 SEL_N PH1 PH1D PH1DB PH2D PH2DB VDD VSS lsb_array
+xmsbn VDD VSS TOPN SUMN OUTN VREFN VCM VCMI THM0 THM1 THM2 THM3 THM4 THM5 THM6 THM7 THM8 THM9 THM10 THM11 THM12 THM13 THM14 THM15 THM16 THM17 THM18 THM19 THM20 THM21 THM22 THM23 THM24 THM25 THM26 THM27 THM28 THM29 THM30 THM31 THM32 THM33 THM34 THM35 THM36 THM37 THM38 THM39 THM40 THM41 THM42 THM43 THM44 THM45 THM46 THM47 THM48 THM49 THM50 THM51 THM52 THM53 THM54 THM55 THM56 THM57 THM58 THM59 THM60 THM61 THM62 TBM0 TBM1 TBM2 TBM3 TBM4 TBM5 TBM6 TBM7 TBM8 TBM9 TBM10 TBM11 TBM12 TBM13 TBM14 TBM15 TBM16 TBM17 TBM18 TBM19 TBM20 TBM21 TBM22 TBM23 TBM24 TBM25 TBM26 TBM27 TBM28 TBM29 TBM30 TBM31 TBM32 TBM33 TBM34 TBM35 TBM36 TBM37 TBM38 TBM39 TBM40 TBM41 TBM42 TBM43 TBM44 TBM45 TBM46 TBM47 TBM48 TBM49 TBM50 TBM51 TBM52 TBM53 TBM54 TBM55 TBM56 TBM57 TBM58 TBM59 TBM60 TBM61 TBM62 SEL_N PH1 PH2 PH1D PH1DB PH2D PH2DB msb_array
+xlsbn VDD VSS TOPN OUTN VREFN VCM VCMI THL0 THL1 THL2 THL3 THL4 THL5 THL6 THL7 THL8 THL9 THL10 THL11 THL12 THL13 THL14 THL15 THL16 THL17 THL18 THL19 THL20 THL21 THL22 THL23 THL24 THL25 THL26 THL27 THL28 THL29 THL30 THL31 THL32 THL33 THL34 THL35 THL36 THL37 THL38 THL39 THL40 THL41 THL42 THL43 THL44 THL45 THL46 THL47 THL48 THL49 THL50 THL51 THL52 THL53 THL54 THL55 THL56 THL57 THL58 THL59 THL60 THL61 THL62 TBL0 TBL1 TBL2 TBL3 TBL4 TBL5 TBL6 TBL7 TBL8 TBL9 TBL10 TBL11 TBL12 TBL13 TBL14 TBL15 TBL16 TBL17 TBL18 TBL19 TBL20 TBL21 TBL22 TBL23 TBL24 TBL25 TBL26 TBL27 TBL28 TBL29 TBL30 TBL31 TBL32 TBL33 TBL34 TBL35 TBL36 TBL37 TBL38 TBL39 TBL40 TBL41 TBL42 TBL43 TBL44 TBL45 TBL46 TBL47 TBL48 TBL49 TBL50 TBL51 TBL52 TBL53 TBL54 TBL55 TBL56 TBL57 TBL58 TBL59 TBL60 TBL61 TBL62 SEL_N PH1 PH1D PH1DB PH2D PH2DB lsb_array
 
 * estimated wire loads
 * Unit phase lines run across all four sub-arrays, about 1.5 mm each.

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from kabdwa.linearity import inl_lsb, settled_value, worst_inl
+from kabdwa.linearity import extrapolated_value, inl_lsb, settled_value, worst_inl
 
 LSB = 0.6 / 4096
 CODES = np.array([0, 63, 64, 512, 768, 1024, 1280, 1536, 1792, 2048,
@@ -96,3 +96,45 @@ def test_settled_value_of_dct_sequence():
 def test_settled_value_refuses_bad_input(previous, last):
     with pytest.raises(ValueError):
         settled_value(previous, last)
+
+
+# ==============================================================================
+# Three-point extrapolation
+# ==============================================================================
+
+
+@pytest.mark.parametrize("fraction", [0.45, 0.5, 0.55])
+@pytest.mark.parametrize("start, target", [(0.0, 0.6), (0.6, 0.0), (0.3, 0.3001)])
+def test_extrapolated_value_of_first_order_sequence(fraction, start, target):
+    values, value = [], start
+    for _ in range(5):
+        value += fraction * (target - value)
+        values.append(value)
+    assert extrapolated_value(*values[-3:]) == pytest.approx(target, abs=1e-12)
+
+
+def test_extrapolated_value_beats_two_point_rule_off_one_half():
+    # a = 0.45: the two-point rule is off by tens of microvolts, this one is exact
+    values, value = [], 0.0
+    for _ in range(4):
+        value += 0.45 * (0.6 - value)
+        values.append(value)
+    assert abs(settled_value(values[-2], values[-1]) - 0.6) > 1e-3
+    assert extrapolated_value(*values[-3:]) == pytest.approx(0.6, abs=1e-12)
+
+
+def test_extrapolated_value_of_settled_sequence():
+    assert extrapolated_value(0.25, 0.25, 0.25) == 0.25
+    assert extrapolated_value(0.25, 0.25 + 2e-7, 0.25 - 1e-7) == 0.25 - 1e-7
+
+
+@pytest.mark.parametrize("values", [(0.0, 0.1, 0.3), (0.0, 0.1, -0.1), (0.2, 0.2, 0.3), (0.2, 0.2 + 2e-7, 0.3)])
+def test_extrapolated_value_refuses_non_settling(values):
+    with pytest.raises(ValueError):
+        extrapolated_value(*values)
+
+
+@pytest.mark.parametrize("values", [(None, 0.1, 0.2), (0.0, "x", 0.2), (0.0, 0.1, float("nan"))])
+def test_extrapolated_value_refuses_bad_input(values):
+    with pytest.raises(ValueError):
+        extrapolated_value(*values)

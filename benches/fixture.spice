@@ -1,0 +1,29 @@
+* ------------------------------------------------------------------------------
+* fixture.spice  -  supply, references, clock and load around dac_core
+* ------------------------------------------------------------------------------
+* Included by the whole-DAC benches, which add their own clock source on
+* node clk_src. References through 200 ohm, CLK through 50 ohm, 5 pF on each
+* output.
+
+.include spice/msb_array.spice
+.include spice/lsb_array.spice
+.include spice/dac_core.spice
+
+* supply and references
+vdd   vdd       0 {vdd}
+vrefp vrefp_src 0 {vrefp}
+vrefn vrefn_src 0 {vrefn}
+vcm   vcm_src   0 {vcm}
+rrefp vrefp_src vrefp 200
+rrefn vrefn_src vrefn 200
+rcm   vcm_src   vcm   200
+
+* clock input
+rclk clk_src clk 50
+
+* device under test
+xdut vdd 0 vrefp vrefn vcm clk stby thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 thm8 thm9 thm10 thm11 thm12 thm13 thm14 thm15 thm16 thm17 thm18 thm19 thm20 thm21 thm22 thm23 thm24 thm25 thm26 thm27 thm28 thm29 thm30 thm31 thm32 thm33 thm34 thm35 thm36 thm37 thm38 thm39 thm40 thm41 thm42 thm43 thm44 thm45 thm46 thm47 thm48 thm49 thm50 thm51 thm52 thm53 thm54 thm55 thm56 thm57 thm58 thm59 thm60 thm61 thm62 thl0 thl1 thl2 thl3 thl4 thl5 thl6 thl7 thl8 thl9 thl10 thl11 thl12 thl13 thl14 thl15 thl16 thl17 thl18 thl19 thl20 thl21 thl22 thl23 thl24 thl25 thl26 thl27 thl28 thl29 thl30 thl31 thl32 thl33 thl34 thl35 thl36 thl37 thl38 thl39 thl40 thl41 thl42 thl43 thl44 thl45 thl46 thl47 thl48 thl49 thl50 thl51 thl52 thl53 thl54 thl55 thl56 thl57 thl58 thl59 thl60 thl61 thl62 sel_p sel_n raz clkl outp outn dac_core
+
+* loads
+cload_p outp 0 5p
+cload_n outn 0 5p

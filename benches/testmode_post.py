@@ -1,0 +1,55 @@
+# ------------------------------------------------------------------------------
+# testmode_post.py  -  capture file and recovery error of the testmode bench
+# ------------------------------------------------------------------------------
+# Reads capture.txt (OUTP, OUTN, UNITV) and run.log (the injected errors) in
+# $SIGNOFF_DIR, writes capture.csv in the tester's format and extracts every
+# unit's error with the project's own extractor.
+
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from kabdwa.testmode import element_errors, recovery_error  # noqa: E402
+from kabdwa.waveform import CYCLE_S, phase_ends, read_wrdata  # noqa: E402
+
+
+def unit_name(step):
+    side, unit = divmod(step - 1, 64)
+    if side not in (0, 1) or not 0 <= unit <= 63:
+        raise SystemExit(f"testmode_post: UNITV step {step} names no unit")
+    return "base" if unit == 63 else f"{'pn'[side]}{unit}"
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    time, columns = read_wrdata(os.path.join(folder, "capture.txt"), ["outp", "outn", "unitv"])
+    last = int(time[-1] / CYCLE_S) - 1
+    first = 6
+    _, ends = phase_ends(time, columns["outp"] - columns["outn"], first, last)
+    starts = np.arange(first, last + 1) * CYCLE_S + 100e-9
+    steps = np.rint(np.interp(starts, time, columns["unitv"]) / 1e-3).astype(int)
+
+    rows = [f"{unit_name(step)},{value:.9e}" for step, value in zip(steps, ends)]
+    capture = os.path.join(folder, "capture.csv")
+    with open(capture, "w") as stream:
+        stream.write("unit,vout_v\n" + "\n".join(rows) + f"\nend,{len(rows)}\n")
+
+    with open(os.path.join(folder, "run.log")) as stream:
+        injected = {unit: float(percent) for unit, percent in
+                    re.findall(r"^injected ([pn]\d+) ([+-][\d.]+) %", stream.read(), re.M)}
+    if len(injected) != 8:
+        raise SystemExit(f"testmode_post: {len(injected)} injected units in run.log, 8 expected")
+
+    errors = element_errors(capture)
+    for unit in sorted(injected, key=lambda name: (name[0], int(name[1:]))):
+        side = "pn".index(unit[0])
+        print(f"{unit}: injected {injected[unit]:+.2f} %, read {errors[side][int(unit[1:])] * 100:+.4f} %")
+    print(f"error_pct = {recovery_error(errors, injected):.5f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,152 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst  -  plan review findings and their coverage
+.. ------------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reading and hand calculation
+against the specification alone. The first table lists each fault found, its
+severity, the fix taken into the plan and the test or run that covers it now.
+A run named here is a bench of ``signoff/dac.toml``; "pending" means the
+covering part is listed in ``signoff/pending`` and not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Test mode switched unit *i* on both sides through one TH bus, so it
+       read the sum of the two capacitors and could not tell 126 errors apart.
+     - high
+     - Side select (SEL_P, SEL_N): one capacitor at a time, the other side's
+       units at VCM, each side against its own mean.
+     - ``testmode`` bench (errors of both signs on both sides, read through
+       the logic); extractor tests with a swapped side and both sides read
+       together.
+   * - DR-2
+     - TH changed on the CLK edge that also closes phi1, so two codes could
+       mix in one sample.
+     - high
+     - The logic runs on CLKL, which rises with phi2; TH is stable while
+       phi1 is high.
+     - ``run`` and ``testmode`` benches clock the logic from CLKL of the
+       transistor clock generator.
+   * - DR-3
+     - RAZ lasted 2 us against a start-up of up to 20 us, and a clock stopped
+       before STBY hid the standby from the logic.
+     - high
+     - STBY sets the wake-up counter asynchronously with a synchronised
+       release; RAZ for 48 cycles, output valid 16 cycles later.
+     - ``run`` bench (first code read after the valid time following standby
+       release and reset); ``make logic-test`` covers both clock-stop orders.
+   * - DR-4
+     - The start-up figure, timed from the ramp start or end, could not pass
+       for a 1 ms ramp.
+     - high
+     - Timed from VDD within 1 % of final (or STBY falling) to the bias
+       current last entering 5 % of its final value.
+     - ``startup`` bench, 1 us and 1 ms ramps and a standby release.
+   * - DR-5
+     - Standby current as a Liberty figure is not a transistor figure, and a
+       failed operating point leaves flip-flops metastable.
+     - high
+     - Logic as the kit's standard cells, reset and clocked, then the clock
+       stopped and STBY raised; current from a late transient window; every
+       logic node checked at a rail.
+     - ``standby`` bench with ``standby_post.py``.
+   * - DR-6
+     - Running the logic in every bench cost about 29 minutes a corner.
+     - high
+     - Only the run, test-mode, power and standby benches run the logic; the
+       others drive TH from deck sources through the arrays' own drivers.
+     - Bench run times recorded in the README.
+   * - DR-7
+     - CI total came to about 62 minutes on 8 cores.
+     - medium
+     - Offset runs are short; CI aims at 30 minutes and never passes 60.
+     - CI run time recorded in the README.
+   * - DR-8
+     - RAZ shorting each summing node to its own output put the PMOS input at
+       0.8 V, with no headroom at 1.62 V.
+     - medium
+     - Differential RAZ: SUMP to SUMN and OUTP to OUTN, during phi1 only.
+     - ``testmode`` bench at tt (every corner is pending).
+   * - DR-9
+     - The SC CMFB had no reference for its control voltage, so the output
+       common mode moved with the OTA's balance point.
+     - medium
+     - The bias block makes VCMC; the refresh capacitors store VCM - VCMC.
+     - ``loop`` bench (common-mode loop); ``step`` prints the output common
+       mode error.
+   * - DR-10
+     - One capture a capacitor reads about 2 % rms on silicon because of kT/C
+       noise.
+     - medium
+     - The extractor averages repeated rows; the datasheet gives the capture
+       count.
+     - Extractor tests with 49 uV of noise at 4000 and at 1 row a unit.
+   * - DR-11
+     - A truncated capture, or one with a unit at the baseline, was accepted.
+     - medium
+     - Captures close with ``end,N``; such files are refused naming the line.
+     - Extractor tests on truncated, garbled and incomplete files.
+
+2. Second review
+================
+
+A second reading of the plan found the cases below. Each was checked against
+the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-12
+     - A bench that starts at the ideal output sees only half of a real
+       settled error after one phi2, because Cf equals the array.
+     - high
+     - The inl, offset and run benches hold each code for several cycles and
+       extrapolate the settled value from the last three phi2 ends, which
+       holds whatever the real filter coefficient.
+     - ``kabdwa.linearity.extrapolated_value`` and its tests; ``inl``,
+       ``offset`` and ``run`` benches.
+   * - DR-13
+     - Test mode could pass with TH driven from the deck, hiding a reversed
+       bus, a swapped side or a wrong RAZ sequence in the logic.
+     - high
+     - The testmode bench runs the RTL through d_cosim with the core's own
+       wiring, and injects unequal errors at indices that are not mirror
+       images on both sides.
+     - ``testmode`` bench; ``make logic-smoke`` checks that unit 5 drives
+       THM5.
+   * - DR-14
+     - A bias that never starts scores a start-up time of zero, because its
+       final value is its own leakage.
+     - high
+     - The final value comes from an operating point forced into the running
+       state and checked against the design current; a run that ends outside
+       5 % of it fails.
+     - ``startup`` bench.
+   * - DR-15
+     - No settling time was defined between a code change and an average, so
+       a 64-sample average after a step reads low by the DCT filter's tail.
+     - medium
+     - The output is valid 16 cycles after a new code reaches the array;
+       averages start then. The model bench must visit codes with unequal
+       steps.
+     - Datasheet rule; the model bench is pending.
