@@ -4,8 +4,10 @@
 * ------------------------------------------------------------------------------
 * Cycle 0 clears Cf with RAZ at code 0. Cycle 1 steps to code 4095 and cycle 2
 * back to code 0. Each phi2 end is compared with the charge-sharing value
-* (C_A V_arr + Cf V_prev) / (C_A + Cf), C_A = Cf = 64 Cu, from the output
-* simulated at the end of the phi1 before it. Schematic transistors.
+* (Q_A + Cf V_prev) / (C_A + Cf), from the output simulated at the end of the
+* phi1 before it. Q_A and C_A come from the corner's own Cu, Cs and Cf, with
+* the 20 fF of bridge wiring that Cs is sized for: the edge growth of the MIM
+* plates moves C_A / Cf by up to 3 % across corners. Schematic transistors.
 
 .include benches/fixture.spice
 
@@ -40,10 +42,19 @@ meas tran n3 find v(outn) at=1248n
 meas tran p4 find v(outp) at=1497n
 meas tran n4 find v(outn) at=1497n
 
+* capacitors of the corner
+let cu = @c.xdut.xmsbp.xc0.c1[capacitance]
+let cs = @c.xdut.xlsbp.xcs.c1[capacitance]
+let cf = 4 * @c.xdut.xcf.xcfp0.c1[capacitance]
+let cp = 20e-15
+let ca = 63 * cu + cs * (64 * cu + cp) / (64 * cu + cp + cs)
+let qa = 0.6 * (63 * cu + cs * 63 * cu / (64 * cu + cp + cs))
+
 let lsb = 0.6 / 4096
-let full = 4095 * lsb
-let up   = (p2 - n2) - (full + (p1 - n1)) / 2
-let down = (p4 - n4) - (p3 - n3) / 2
+let up   = (p2 - n2) - (qa + cf * (p1 - n1)) / (ca + cf)
+let down = (p4 - n4) - cf * (p3 - n3) / (ca + cf)
+let ratio = ca / cf
+echo "array to feedback capacitance $&ratio"
 let worst = max(abs(up), abs(down)) / lsb
 echo "settle_error_lsb = $&worst"
 let up_lsb = up / lsb

@@ -29,9 +29,10 @@ xrz_p   RZ  RZB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.487
 
 * reset switches
 * Summing nodes sit at VCMI, so one NMOS serves. The outputs span 0.5 to
-* 1.1 V and need a transmission gate. 1 um each clears 3.4 pF in a few ns.
-xrs_sum SUMP RZ  SUMN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs_on  OUTP RZ  OUTN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrs_op  OUTP RZB OUTN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.1 V and need a low-threshold transmission gate, which clears Cf in a few
+* ns at the slow corner.
+xrs_sum SUMP RZ  SUMN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs_on  OUTP RZ  OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrs_op  OUTP RZB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends cf_array

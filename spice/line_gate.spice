@@ -25,13 +25,14 @@ xec_n   EC   ECB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xec_p   EC   ECB  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * line gates
-* Up to 63 units (3.4 pF) on a line: about 100 ohm keeps the line's time
-* constant under 1 ns, well inside phi1.
-xrv_n RL ER    VREF VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrv_p RL ERB   VREF VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrc_n RL EC    VCM  VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrc_p RL ECB   VCM  VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcc_n CL PH1D  VCM  VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcc_p CL PH1DB VCM  VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Up to 64 units (3.4 pF) on a line. Low-threshold gates of 10.5 um keep the
+* line's time constant near 2.5 ns at VCM at the slow corner, where regular
+* devices of the same size reach 21 ns.
+xrv_n RL ER    VREF VSS sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58
+xrv_p RL ERB   VREF VDD sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xrc_n RL EC    VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58
+xrc_p RL ECB   VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xcc_n CL PH1D  VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58
+xcc_p CL PH1DB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=21 l=0.35 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 .ends line_gate

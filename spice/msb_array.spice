@@ -9,9 +9,10 @@
 
 * top-plate switches
 * NMOS alone: TOP sits at VCMI, about 0.4 V, so 1.2 V of drive at 1.62 V.
-* W = 4 um gives about 200 ohm against 3.4 pF, a pole near 230 MHz in phi2.
-xtop_rst TOP PH1 VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtop_sum TOP PH2 SUM  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The phi2 switch is in the loop: 6 um keeps its pole with 3.4 pF above
+* 150 MHz at the slow corner. The reset needs only 2 um.
+xtop_rst TOP PH1 VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtop_sum TOP PH2 SUM  VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * reference lines
 xlg RL CL VREF VCM SEL PH1D PH1DB VDD VSS line_gate

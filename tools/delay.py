@@ -37,7 +37,7 @@ PROBE = 1e-3
 
 # inverters: (NMOS width, length), PMOS twice as wide
 INVERTERS = ((0.42, 0.15), (1.0, 0.15), (2.0, 0.15), (3.0, 0.15), (5.0, 0.15), (8.0, 0.15), (0.42, 0.5))
-LOADS = (10e-15, 20e-15, 50e-15, 100e-15, 200e-15, 500e-15, 1e-12)
+LOADS = (2e-15, 5e-15, 10e-15, 20e-15, 50e-15, 100e-15, 200e-15, 500e-15, 1e-12)
 EDGE = 0.3e-9
 RISE_AT = 1e-9
 FALL_AT = 151e-9

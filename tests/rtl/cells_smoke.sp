@@ -97,7 +97,7 @@ save clkl rst_n raz ready sel_p sel_n thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7
 + thl38 thl39 thl40 thl41 thl42 thl43 thl44 thl45 thl46 thl47 thl48 thl49 thl50
 + thl51 thl52 thl53 thl54 thl55 thl56 thl57 thl58 thl59 thl60 thl61 thl62
 + vdd#branch
-tran 1n 6u
+tran 10n 6u
 linearize
 let half = 0.9
 let low = 0.18
@@ -105,11 +105,11 @@ let high = 1.62
 let failures = 0
 let railed = 0
 
-* sample indices on the 1 ns grid
-let t1 = 1950
-let t2 = 2950
-let t3 = 3450
-let t4 = 5900
+* sample indices on the 10 ns grid
+let t1 = 195
+let t2 = 295
+let t3 = 345
+let t4 = 590
 
 let i = 0
 while i < 63

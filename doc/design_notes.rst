@@ -1,0 +1,180 @@
+.. ------------------------------------------------------------------------------
+.. design_notes.rst  -  design failures met, with cause and fix
+.. ------------------------------------------------------------------------------
+
+============
+Design notes
+============
+
+Each note records a failure met while designing, its cause and the fix. A
+note marked *open* has no fix yet and is listed in ``signoff/pending`` where
+it bears on a row.
+
+1. Simulation
+=============
+
+1.1 Supply read as a parameter
+------------------------------
+
+The first step bench gave 340 LSB of error, and the line gates of every
+sub-array switched between 0 V and 0.75 V. The array subcircuits had VDD at
+the end of a port list of about 140 nodes. ngspice reads a node named like a
+parameter (``vdd``, ``vcm``) past about the hundredth node of a subcircuit
+call as that parameter, so the arrays got a floating node ``{vdd}`` for their
+supply. The supplies now lead every long port list (msb_array, lsb_array and
+their instances in dac_core), and no long call names a node after a
+parameter past its first few nodes.
+
+1.2 Cycle time of the whole DAC
+-------------------------------
+
+One 500 ns cycle of dac_core first took 135 s on one thread, which would have
+put the run bench at five hours. Three causes were found.
+
+* Without ngspice's ``hsa`` compatibility mode the kit's binned models are
+  copied for every instance, and set-up grew with the square of the device
+  count (6 minutes for 3,700 transistors). signoff's own ``.spiceinit`` sets
+  the mode; stand-alone runs must set it too.
+* A print step of 1 ns forced 500 time points a cycle. With ``tran 20n`` the
+  step is free and the output at every phi2 end agrees with the 1 ns run
+  within 1 uV.
+* The unit switch had 14 transistors. The phi1d gate and the side select
+  moved to the sub-array edge (line_gate), and the TH complement is made once
+  a line (th_buffer), which leaves 6 transistors a unit.
+
+A cycle now takes about 5 s at tt. The KLU solver was slower than the
+default here and is not used.
+
+1.3 Trapezoidal ringing at the phase ends
+-----------------------------------------
+
+With the free 20 ns step the trapezoidal rule left the output alternating by
+0.2 mV from one time point to the next late in phi2, and the step bench read
+-0.55 LSB where runs at a 5 ns step read 0.05 LSB. Gear integration
+(``method=gear`` in ``signoff/dac.toml``) agrees with the 5 ns run within
+0.02 LSB at about 20 % more time.
+
+1.4 Charge-sharing value at the capacitor corners
+-------------------------------------------------
+
+The step bench first compared the output with (V_arr + V_prev) / 2, which
+assumes C_A = Cf, and read 28 LSB at ss_cold. The kit grows every MIM plate
+by its corner's edge term (0.055 um to 0.245 um), which weighs more on the
+5 um units than on the 20 um Cf plates, so C_A / Cf is 1.028 at the high
+capacitance corner. The DCT gain stays exactly 1, but the value of one phase
+moves. The bench now computes Q_A, C_A and Cf from the corner's own
+capacitors and reads 0.05 LSB there.
+
+2. Circuits
+===========
+
+2.1 RAZ against the OTA's offset
+--------------------------------
+
+*Open.* RAZ shorts SUMP to SUMN and OUTP to OUTN during phi1. With the
+shorted inputs the OTA has no differential feedback, so with mismatch its
+offset drives the outputs apart through the 1 um reset switch (0.36 V in the
+first mismatch sample of the offset bench), and Cf keeps that charge. The
+residue is the same in every cycle, so it cancels between a test-mode capture
+and its baseline, and after wake-up the DCT filter forgets it within 16
+cycles. A reset that holds the outputs together, for example by also
+shorting the first-stage outputs during RAZ, is still to be designed.
+
+2.2 Regular-threshold switches at the slow corner
+------------------------------------------------
+
+The switch tables (``make switch-sizes``) showed that regular-threshold
+transmission gates have a dead zone around mid-supply at ss, -20 C, 1.62 V:
+the thresholds with body effect add up to more than the supply, and a
+minimum gate passing 0.8 V is 1.5 Mohm, so a unit would settle to only
+17 mV of VCM in a whole phase. Every gate that passes VCM, the references or
+the outputs (unit mux and phi2d gate, line gates, RAZ output gate, CMFB
+switches) now uses low-threshold devices, sized from the same tables; the
+phi2 top-plate switch grew to 6 um to keep its pole above 150 MHz there.
+
+2.3 TH edge inside phi2
+-----------------------
+
+The reference lines float during phi2 and follow the bottom plates of their
+units. When TH changes in phi2, a unit moves from one line to the other and
+the line's charge (about 100 fF) reaches the output, which is still 0.05 LSB
+off 200 ns later. With DWA on this happens in every cycle and acts as a fixed
+offset. The DCT measurements leave out the phi2 in which the next code's TH
+edge falls.
+
+2.4 Reference with no running state
+-----------------------------------
+
+The first bias netlist drained the NMOS of the K branch into an unconnected
+node instead of VBP, so the beta multiplier had only its zero-current state.
+The drain now goes to VBP.
+
+2.5 Start-up that let go too early
+----------------------------------
+
+A latched start-up tripped at about 0.6 V of VBP during a slow supply ramp,
+because its own pull-up had pulled VBP there, and left the reference near
+zero current. The start-up is now unlatched: a long regular-threshold PMOS
+gated by VBN pulls up while the reference is off and is cut by STBY. Once
+the reference runs it still passes a subthreshold current, which is not yet
+measured.
+
+2.6 Output common mode 90 mV high
+---------------------------------
+
+VCASP left the first-stage loads 0.16 V of source-drain voltage, and with
+L = 0.5 um the output device carried 389 uA instead of 238 uA. VCASP moved to
+about 1.0 V below VDD and the loads and output devices to L = 1 um, which
+also raised the loop gain from 64 dB to 83 dB.
+
+2.7 First stage stuck at ss_cold
+--------------------------------
+
+The pseudo-resistors that sense the first stage's common mode were regular
+PMOS with their well on VDD; at ss_cold they were off, and junction leakage
+set the load-gate node. They are now four 20 um low-threshold devices in
+series with the well on the sensed node. *Open:* 30 us after a standby
+release at ss_cold one first-stage output was still 0.2 V from the load
+gate in the open-loop start-up bench.
+
+2.8 DC gain at ff_hot
+---------------------
+
+*Open.* The loop gain is 67 dB at ff_hot against the 80 dB budget; the
+pseudo-resistors were ruled out, and output resistance at 85 C is the likely
+cause.
+
+3. Logic
+========
+
+3.1 Vector ports in co-simulation
+---------------------------------
+
+With the 63-bit ports of dac_logic loaded straight into d_cosim, ngspice hung:
+Icarus's ivlng shim keeps a port in one 32-bit word and maps bits from the
+most significant end. A generated wrapper (``dac_logic_bits``) gives every bit
+its own port, so THMi carries exactly ``th_msb[i]``; ``make logic-smoke``
+checks unit 5 and unit 62.
+
+3.2 Reset from time zero in Icarus
+----------------------------------
+
+A reset held low from time zero gave no asynchronous edge, and every output
+stayed unknown. The reset and standby term is driven from ``always_comb``,
+which runs after the flip-flop processes have started.
+
+3.3 Encoder size
+----------------
+
+A comparator a unit gave 2,162 cells and a barrel rotator 1,816. The encoder
+now takes the span between two thermometer codes, inverted when it wraps,
+which gives 1,187 cells. The first sample after DWA was switched off used the
+old pointer; a gated start pointer fixes it.
+
+3.4 Standard cells in ngspice
+-----------------------------
+
+Every kit transistor of the standard-cell netlist carries its own copy of the
+binned models, so the 1,187 cells take about 8 GB in ngspice, and set-up grows
+with the square of the cell count unless the ``hsa`` mode is set. The power
+and standby benches are the only ones that load them.
