@@ -1,44 +1,18 @@
 # ------------------------------------------------------------------------------
 # dct_post.py  -  settled codes, INL and offset from a DCT run
 # ------------------------------------------------------------------------------
-# Reads dct.txt, written by the inl, offset and run decks in $SIGNOFF_DIR:
-# OUTP, OUTN and the deck's CODEV line, 1 mV a code, which holds in the phi1
-# of each cycle the code that the array samples there. Each code is held for
-# several cycles; its settled output is extrapolated from three phi2 ends, so
-# a real filter coefficient off one half costs nothing. The last phi2 of a
-# hold is left out, because the next code's TH edge falls inside it.
+# Reads dct.txt, written by the inl, offset and run decks in $SIGNOFF_DIR,
+# and prints the bench's figure. The run bench also leaves th.txt, four TH
+# lines and phi1, and fails if a TH line moves while phi1 is high.
 
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from kabdwa.linearity import extrapolated_value, worst_inl  # noqa: E402
-from kabdwa.waveform import CYCLE_S, LSB_V, phase_ends, read_wrdata  # noqa: E402
-
-
-def settled_codes(path):
-    time, columns = read_wrdata(path, ["outp", "outn", "codev"])
-    last = int(time[-1] / CYCLE_S) - 1
-    _, ends = phase_ends(time, columns["outp"] - columns["outn"], 1, last)
-
-    # code of cycle k, read in its phi1
-    starts = (np.arange(1, last + 1)) * CYCLE_S + 100e-9
-    codes = np.rint(np.interp(starts, time, columns["codev"]) / 1e-3).astype(int)
-
-    result = {}
-    begin = 0
-    for index in range(1, len(codes) + 1):
-        if index == len(codes) or codes[index] != codes[begin]:
-            if index - begin < 4:
-                raise SystemExit(f"dct_post: code {codes[begin]} held {index - begin} cycles, 4 needed")
-            if codes[begin] in result:
-                raise SystemExit(f"dct_post: code {codes[begin]} visited twice")
-            result[int(codes[begin])] = extrapolated_value(*ends[index - 4:index - 1])
-            begin = index
-    return result
+from kabdwa.dct import edges_in_phase, settled_codes  # noqa: E402
+from kabdwa.linearity import worst_inl  # noqa: E402
+from kabdwa.waveform import LSB_V  # noqa: E402
 
 
 def main():
@@ -54,6 +28,11 @@ def main():
         return
 
     if sys.argv[1] == "run":
+        count, edges = edges_in_phase(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "th.txt"),
+                                      ["thm0", "thm40", "thl0", "thl21"], "ph1", float(os.environ["SIGNOFF_VDD"]))
+        print(f"{edges} TH edges on four lines, {count} of them while phi1 is high")
+        if edges == 0 or count:
+            raise SystemExit("dct_post: TH must move, and only while phi1 is low")
         if set(settled) != {0, 4095, 2048, 64, 63}:
             raise SystemExit(f"dct_post: run holds codes {sorted(settled)}, 0 4095 2048 64 63 expected")
         errors = {code: (settled[code] - settled[0]) / LSB_V - code for code in settled}

@@ -7,7 +7,8 @@
 * on. After the 48 RAZ cycles and 16 more, codes 0, 4095, 2048, 64 and 63 are
 * held 8 cycles each from cycle 70; dct_post.py extrapolates each one's
 * settled output and compares it, less code 0's, with code x 1 LSB. CODEV
-* (1 mV a code) marks the cycles in which the array samples each code.
+* (1 mV a code) marks the cycles in which the array samples each code. Four
+* TH lines are checked against phi1: none may move while it is high.
 * Schematic transistors.
 
 .include spice/msb_array.spice
@@ -67,9 +68,10 @@ cload_n outn 0 5p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(codev) v(raz) v(ready)
+save v(outp) v(outn) v(codev) v(raz) v(ready) v(thm0) v(thm40) v(thl0) v(thl21) v(xdut.ph1)
 tran 20n 55020n
 wrdata dct.txt v(outp) v(outn) v(codev)
+wrdata th.txt v(thm0) v(thm40) v(thl0) v(thl21) v(xdut.ph1)
 meas tran raz_end when v(raz)=0.9 fall=last
 meas tran ready_at when v(ready)=0.9 rise=1
 let raz_cycle = raz_end / 500n

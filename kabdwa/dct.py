@@ -1,0 +1,53 @@
+# ------------------------------------------------------------------------------
+# dct.py  -  settled codes and TH timing from whole-DAC runs
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from kabdwa.linearity import extrapolated_value
+from kabdwa.waveform import CYCLE_S, WaveformError, phase_ends, read_wrdata
+
+
+def settled_codes(path):
+    """Settled differential output of every code held in a run, in volts.
+
+    The table holds OUTP, OUTN and CODEV (1 mV a code, valid in the phi1 of
+    the cycle that samples it). A code must be held four cycles or more; its
+    value is extrapolated from the phi2 ends of its second-last three
+    cycles, because the next code's TH edge falls inside its last phi2.
+    """
+    time, columns = read_wrdata(path, ["outp", "outn", "codev"])
+    last = int(time[-1] / CYCLE_S) - 1
+    if last < 4:
+        raise WaveformError(f"{path}: {last} whole cycles, at least 4 needed")
+    _, ends = phase_ends(time, columns["outp"] - columns["outn"], 1, last)
+    starts = np.arange(1, last + 1) * CYCLE_S + 100e-9
+    codes = np.rint(np.interp(starts, time, columns["codev"]) / 1e-3).astype(int)
+
+    result, begin = {}, 0
+    for index in range(1, len(codes) + 1):
+        if index == len(codes) or codes[index] != codes[begin]:
+            code = int(codes[begin])
+            if index - begin < 4:
+                raise WaveformError(f"{path}: code {code} held {index - begin} cycles, 4 needed")
+            if code in result:
+                raise WaveformError(f"{path}: code {code} held twice")
+            result[code] = extrapolated_value(*ends[index - 4:index - 1])
+            begin = index
+    return result
+
+
+def edges_in_phase(path, lines, phase, vdd):
+    """Crossings of the named lines at half supply while the phase is high.
+
+    Returns (crossings while the phase is high, all crossings).
+    """
+    time, columns = read_wrdata(path, list(lines) + [phase])
+    level = columns[phase]
+    inside = total = 0
+    for name in lines:
+        high = columns[name] > vdd / 2
+        crossings = np.flatnonzero(high[1:] != high[:-1])
+        total += len(crossings)
+        inside += int(np.sum(np.maximum(level[crossings], level[crossings + 1]) > vdd / 2))
+    return inside, total
