@@ -53,33 +53,39 @@ xlogic clkl rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 co
 set num_threads=1
 
 * element errors
-let c = @c.xdut.xmsbp.xc3.c1[capacitance] * 1.0050
-alter @c.xdut.xmsbp.xc3.c1[capacitance] = c
-echo "injected p3 +0.5 %"
-let c = @c.xdut.xmsbp.xc17.c1[capacitance] * 0.9950
-alter @c.xdut.xmsbp.xc17.c1[capacitance] = c
-echo "injected p17 -0.5 %"
-let c = @c.xdut.xmsbp.xc40.c1[capacitance] * 1.0050
-alter @c.xdut.xmsbp.xc40.c1[capacitance] = c
-echo "injected p40 +0.5 %"
-let c = @c.xdut.xmsbp.xc58.c1[capacitance] * 0.9950
-alter @c.xdut.xmsbp.xc58.c1[capacitance] = c
-echo "injected p58 -0.5 %"
-let c = @c.xdut.xmsbn.xc6.c1[capacitance] * 0.9950
-alter @c.xdut.xmsbn.xc6.c1[capacitance] = c
-echo "injected n6 -0.5 %"
-let c = @c.xdut.xmsbn.xc22.c1[capacitance] * 1.0050
-alter @c.xdut.xmsbn.xc22.c1[capacitance] = c
-echo "injected n22 +0.5 %"
-let c = @c.xdut.xmsbn.xc35.c1[capacitance] * 0.9950
-alter @c.xdut.xmsbn.xc35.c1[capacitance] = c
-echo "injected n35 -0.5 %"
-let c = @c.xdut.xmsbn.xc61.c1[capacitance] * 1.0050
-alter @c.xdut.xmsbn.xc61.c1[capacitance] = c
-echo "injected n61 +0.5 %"
+* Values are set as numbers: reading a device before the first analysis
+* crashes ngspice with d_cosim loaded. They are 1.005 and 0.995 times the
+* nominal unit (53.045 fF at the typical corner), and the values actually
+* simulated are printed after the run for the extraction.
+alter @c.xdut.xmsbp.xc3.c1[capacitance] = 5.331023e-14
+alter @c.xdut.xmsbp.xc17.c1[capacitance] = 5.277978e-14
+alter @c.xdut.xmsbp.xc40.c1[capacitance] = 5.331023e-14
+alter @c.xdut.xmsbp.xc58.c1[capacitance] = 5.277978e-14
+alter @c.xdut.xmsbn.xc6.c1[capacitance] = 5.277978e-14
+alter @c.xdut.xmsbn.xc22.c1[capacitance] = 5.331023e-14
+alter @c.xdut.xmsbn.xc35.c1[capacitance] = 5.277978e-14
+alter @c.xdut.xmsbn.xc61.c1[capacitance] = 5.331023e-14
 
 save v(outp) v(outn) v(unitv)
 tran 20n 67020n
 wrdata capture.txt v(outp) v(outn) v(unitv)
+let cu = @c.xdut.xmsbp.xc0.c1[capacitance]
+echo "capacitor unit $&cu"
+let c = @c.xdut.xmsbp.xc3.c1[capacitance]
+echo "capacitor p3 $&c"
+let c = @c.xdut.xmsbp.xc17.c1[capacitance]
+echo "capacitor p17 $&c"
+let c = @c.xdut.xmsbp.xc40.c1[capacitance]
+echo "capacitor p40 $&c"
+let c = @c.xdut.xmsbp.xc58.c1[capacitance]
+echo "capacitor p58 $&c"
+let c = @c.xdut.xmsbn.xc6.c1[capacitance]
+echo "capacitor n6 $&c"
+let c = @c.xdut.xmsbn.xc22.c1[capacitance]
+echo "capacitor n22 $&c"
+let c = @c.xdut.xmsbn.xc35.c1[capacitance]
+echo "capacitor n35 $&c"
+let c = @c.xdut.xmsbn.xc61.c1[capacitance]
+echo "capacitor n61 $&c"
 .endc
 .end

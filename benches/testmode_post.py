@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
 # testmode_post.py  -  capture file and recovery error of the testmode bench
 # ------------------------------------------------------------------------------
-# Reads capture.txt (OUTP, OUTN, UNITV) and run.log (the injected errors) in
-# $SIGNOFF_DIR, writes capture.csv in the tester's format and extracts every
-# unit's error with the project's own extractor.
+# Reads capture.txt (OUTP, OUTN, UNITV) and run.log in $SIGNOFF_DIR, writes
+# capture.csv in the tester's format and extracts every unit's error with the
+# project's own extractor. The injected errors are the capacitors that the
+# run printed, against its unaltered unit.
 
 import os
 import re
@@ -39,10 +40,11 @@ def main():
         stream.write("unit,vout_v\n" + "\n".join(rows) + f"\nend,{len(rows)}\n")
 
     with open(os.path.join(folder, "run.log")) as stream:
-        injected = {unit: float(percent) for unit, percent in
-                    re.findall(r"^injected ([pn]\d+) ([+-][\d.]+) %", stream.read(), re.M)}
-    if len(injected) != 8:
-        raise SystemExit(f"testmode_post: {len(injected)} injected units in run.log, 8 expected")
+        printed = dict(re.findall(r"^capacitor (unit|[pn]\d+) ([\d.eE+-]+)$", stream.read(), re.M))
+    if "unit" not in printed or len(printed) != 9:
+        raise SystemExit(f"testmode_post: run.log gives {len(printed)} capacitors, the unit and 8 injected expected")
+    unit = float(printed.pop("unit"))
+    injected = {name: (float(value) / unit - 1.0) * 100.0 for name, value in printed.items()}
 
     errors = element_errors(capture)
     for unit in sorted(injected, key=lambda name: (name[0], int(name[1:]))):
