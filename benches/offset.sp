@@ -2,9 +2,10 @@
 * ------------------------------------------------------------------------------
 * offset.sp  -  differential output offset at code 2048
 * ------------------------------------------------------------------------------
-* Cycle 0 clears Cf with RAZ; code 2048 is then held for 5 cycles and its
-* settled output, extrapolated by dct_post.py from the last three phi2 ends,
-* is compared with 2048 LSB. One mismatch sample a run. Schematic transistors.
+* The run starts with OUTP = OUTN and SUMP = SUMN, so Cf holds no
+* differential charge, and samples code 2048 from cycle 0. Its settled
+* output, extrapolated by dct_post.py from the phi2 ends of cycles 1 to 3, is
+* compared with 2048 LSB. One mismatch sample a run. Schematic transistors.
 
 .include benches/fixture.spice
 
@@ -14,21 +15,21 @@ vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 .include benches/th_drive.spice
 
 * code 2048, 10 mV a unit; CODEV is 1 mV a code
-vmcode mcode 0 pwl(0 0 300n 0 301n 0.32)
+vmcode mcode 0 0.32
 vlcode lcode 0 0
 bcodev codev 0 v = 6.4 * v(mcode) + 0.1 * v(lcode)
 xth mcode lcode thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 thm8 thm9 thm10 thm11 thm12 thm13 thm14 thm15 thm16 thm17 thm18 thm19 thm20 thm21 thm22 thm23 thm24 thm25 thm26 thm27 thm28 thm29 thm30 thm31 thm32 thm33 thm34 thm35 thm36 thm37 thm38 thm39 thm40 thm41 thm42 thm43 thm44 thm45 thm46 thm47 thm48 thm49 thm50 thm51 thm52 thm53 thm54 thm55 thm56 thm57 thm58 thm59 thm60 thm61 thm62 thl0 thl1 thl2 thl3 thl4 thl5 thl6 thl7 thl8 thl9 thl10 thl11 thl12 thl13 thl14 thl15 thl16 thl17 thl18 thl19 thl20 thl21 thl22 thl23 thl24 thl25 thl26 thl27 thl28 thl29 thl30 thl31 thl32 thl33 thl34 thl35 thl36 thl37 thl38 thl39 thl40 thl41 thl42 thl43 thl44 thl45 thl46 thl47 thl48 thl49 thl50 thl51 thl52 thl53 thl54 thl55 thl56 thl57 thl58 thl59 thl60 thl61 thl62 th_drive
 vstby stby  0 0
 vselp sel_p 0 {vdd}
 vseln sel_n 0 {vdd}
-vraz  raz   0 pwl(0 {vdd} 300n {vdd} 301n 0)
+vraz  raz   0 0
 
 .ic v(outp)={vcm} v(outn)={vcm} v(xdut.sump)=0.4 v(xdut.sumn)=0.4
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(codev)
-tran 20n 3020n
+tran 20n 2020n
 wrdata dct.txt v(outp) v(outn) v(codev)
 .endc
 .end

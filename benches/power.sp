@@ -4,8 +4,9 @@
 * ------------------------------------------------------------------------------
 * The logic is the kit's standard cells from synthesis, reset in cycle 0 and
 * then converting code 2731 with DWA on, so every sample moves the pointers
-* and most unit switches. Power is averaged over cycles 4 to 7 at the sources:
-* the analog supply, the logic supply and the three references. Transistors.
+* and most unit switches. The logic leaves its hold state in cycle 3, so power
+* is averaged over cycles 4 and 5 at the sources: the analog supply, the logic
+* supply and the three references. Transistors.
 
 .include benches/fixture.spice
 .include build/logic/dac_logic_cells.spice
@@ -47,13 +48,13 @@ xlogic clkl rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 co
 .control
 set num_threads=1
 save vdd#branch vdl#branch vrefp#branch vrefn#branch vcm#branch v(vrefp_src) v(vrefn_src) v(vcm_src) v(vdd) v(vddl)
-tran 20n 4.02u
+tran 20n 3.02u
 let p_core  = -v(vdd) * vdd#branch
 let p_logic = -v(vddl) * vdl#branch
 let p_refs  = -v(vrefp_src) * vrefp#branch - v(vrefn_src) * vrefn#branch - v(vcm_src) * vcm#branch
-meas tran core_w  avg p_core  from=2u to=4u
-meas tran logic_w avg p_logic from=2u to=4u
-meas tran refs_w  avg p_refs  from=2u to=4u
+meas tran core_w  avg p_core  from=2u to=3u
+meas tran logic_w avg p_logic from=2u to=3u
+meas tran refs_w  avg p_refs  from=2u to=3u
 let power = (core_w + logic_w + refs_w) * 1000
 let core_mw = core_w * 1000
 let logic_mw = logic_w * 1000

@@ -12,14 +12,15 @@ def settled_codes(path):
     """Settled differential output of every code held in a run, in volts.
 
     The table holds OUTP, OUTN and CODEV (1 mV a code, valid in the phi1 of
-    the cycle that samples it). A code must be held four cycles or more; its
-    value is extrapolated from the phi2 ends of its second-last three
-    cycles, because the next code's TH edge falls inside its last phi2.
+    the cycle that samples it). The value of a code is extrapolated from the
+    phi2 ends of three of its cycles: the last three for the run's final code,
+    and otherwise the three before its last, because the next code's TH edge
+    falls inside its last phi2.
     """
     time, columns = read_wrdata(path, ["outp", "outn", "codev"])
     last = int(time[-1] / CYCLE_S) - 1
-    if last < 4:
-        raise WaveformError(f"{path}: {last} whole cycles, at least 4 needed")
+    if last < 3:
+        raise WaveformError(f"{path}: {last} whole cycles, at least 3 needed")
     _, ends = phase_ends(time, columns["outp"] - columns["outn"], 1, last)
     starts = np.arange(1, last + 1) * CYCLE_S + 100e-9
     codes = np.rint(np.interp(starts, time, columns["codev"]) / 1e-3).astype(int)
@@ -28,11 +29,14 @@ def settled_codes(path):
     for index in range(1, len(codes) + 1):
         if index == len(codes) or codes[index] != codes[begin]:
             code = int(codes[begin])
-            if index - begin < 4:
-                raise WaveformError(f"{path}: code {code} held {index - begin} cycles, 4 needed")
+            final = index == len(codes)
+            needed = 3 if final else 4
+            if index - begin < needed:
+                raise WaveformError(f"{path}: code {code} held {index - begin} cycles, {needed} needed")
             if code in result:
                 raise WaveformError(f"{path}: code {code} held twice")
-            result[code] = extrapolated_value(*ends[index - 4:index - 1])
+            stop = index if final else index - 1
+            result[code] = extrapolated_value(*ends[stop - 3:stop])
             begin = index
     return result
 

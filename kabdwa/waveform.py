@@ -52,3 +52,27 @@ def phase_ends(time, values, first_cycle, last_cycle, before_s=3e-9):
     if instants[0] < time[0] or instants[-1] > time[-1]:
         raise WaveformError(f"samples up to {instants[-1] * 1e6:.3f} us lie outside the run ({time[-1] * 1e6:.3f} us)")
     return instants, np.interp(instants, time, values)
+
+
+def raw_last_point(path):
+    """Every vector's value at the last point of an ngspice ASCII raw file."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as err:
+        raise WaveformError(f"{path}: cannot read ({err.strerror})") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+    except (StopIteration, ValueError, IndexError):
+        raise WaveformError(f"{path}: not an ASCII raw file") from None
+    body = [line for line in lines[values_at:] if line.strip()]
+    if not body or len(body) % count:
+        raise WaveformError(f"{path}: ends inside a point")
+    last = body[-count:]
+    try:
+        values = [float(last[0].split()[1])] + [float(line) for line in last[1:]]
+    except (ValueError, IndexError):
+        raise WaveformError(f"{path}: garbled value in the last point") from None
+    return dict(zip(names, values))

@@ -35,4 +35,15 @@ xs7p rtn PH2B OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 xs8n rbn PH2  CMC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs8p rbn PH2B CMC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* DC path for CMC
+* Five long PMOS in triode, about 10 Mohm at tt, tie CMC to VCMC at DC, so an
+* operating point or a power-up starts with the control near its target. Ten
+* times the 1 Mohm of the refresh capacitors at 2 MHz, it leaves the sensed
+* common mode within 10 %.
+xdc1 CMC  VSS dc1  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc2 dc1  VSS dc2  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc3 dc2  VSS dc3  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc4 dc3  VSS dc4  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc5 dc4  VSS VCMC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .ends cmfb

@@ -18,7 +18,7 @@ def write_table(path, time, *columns):
 def dct_run(path, codes, hold, fraction=0.45, gain=1.0):
     """A run that holds each code `hold` cycles; phi2 of cycle k ends at (k + 1) x 500 ns."""
     cycles = hold * len(codes)
-    time = np.arange(0, (cycles + 1) * CYCLE_S, 10e-9)
+    time = np.arange(0, (cycles + 1) * CYCLE_S + 20e-9, 10e-9)
     output = np.zeros_like(time)
     codev = np.zeros_like(time)
     value = 0.0
@@ -49,7 +49,16 @@ def test_settled_codes_keep_a_gain_error(tmp_path):
 def test_short_hold_fails(tmp_path):
     path = tmp_path / "dct.txt"
     dct_run(path, [0, 100], 3)
-    with pytest.raises(WaveformError, match="held 3 cycles"):
+    with pytest.raises(WaveformError, match="held 3 cycles, 4 needed"):
+        settled_codes(path)
+
+
+def test_final_code_needs_three_cycles(tmp_path):
+    path = tmp_path / "dct.txt"
+    dct_run(path, [2048], 3)
+    assert settled_codes(path)[2048] == pytest.approx(2048 * LSB_V, abs=1e-3 * LSB_V)
+    dct_run(path, [2048], 2)
+    with pytest.raises(WaveformError):
         settled_codes(path)
 
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from kabdwa.waveform import WaveformError, phase_ends, read_wrdata
+from kabdwa.waveform import WaveformError, phase_ends, raw_last_point, read_wrdata
 
 
 def write_table(path, time, *columns):
@@ -47,3 +47,42 @@ def test_samples_outside_the_run_fail():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(WaveformError, match="outside"):
         phase_ends(time, time, 0, 3)
+
+
+RAW = """Title: standby
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+	0	time	time
+	1	v(a)	voltage
+	2	i(vdd)	current
+Values:
+ 0	1.0e-05
+	1.8
+	-1e-9
+
+ 1	2.0e-05
+	0.01
+	-2e-9
+"""
+
+
+def test_raw_last_point(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_text(RAW)
+    assert raw_last_point(path) == {"time": 2e-5, "v(a)": 0.01, "i(vdd)": -2e-9}
+
+
+@pytest.mark.parametrize("text, message", [
+    (RAW[:-6], "ends inside a point"),
+    (RAW.replace("0.01", "x"), "garbled"),
+    (RAW.replace("Variables:\n", ""), "not an ASCII raw file"),
+])
+def test_bad_raw_files_fail(tmp_path, text, message):
+    path = tmp_path / "run.raw"
+    path.write_text(text)
+    with pytest.raises(WaveformError, match=message):
+        raw_last_point(path)
