@@ -25,7 +25,7 @@ vph2b ph2b 0 0
 * ==============================================================================
 
 xbias stby vbp vbn vcasp vcasn vcmi vcmc vdd 0 bias
-xota  sump sumn drvp drvn cmc vbp vbn vcasp vcasn stby vdd 0 ota
+xota  sump sumn drvp drvn cmc vbp vbn vcasp vcasn stby vdd vdd 0 ota
 xcmfb outp outn vcm vcmc cmc ph1 ph1b ph2 ph2b vdd 0 cmfb
 
 * Tian probes between the OTA outputs and everything they drive

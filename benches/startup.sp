@@ -34,7 +34,7 @@ bph2b ph2b 0 v = (1 - v(clk2))*v(vdda)
 * ==============================================================================
 
 xbias stby vbp vbn vcasp vcasn vcmi vcmc vddb 0 bias
-xota  vcmi vcmi outp outn cmc vbp vbn vcasp vcasn stby vdda 0 ota
+xota  vcmi vcmi outp outn cmc vbp vbn vcasp vcasn stby vdda vdda 0 ota
 xcmfb outp outn vcm vcmc cmc ph1 ph1b ph2 ph2b vdda 0 cmfb
 clp outp 0 5p
 cln outn 0 5p

@@ -65,20 +65,39 @@ capacitance corner. The DCT gain stays exactly 1, but the value of one phase
 moves. The bench now computes Q_A, C_A and Cf from the corner's own
 capacitors and reads 0.05 LSB there.
 
-2. Circuits
-===========
+1.5 Co-simulation time step
+---------------------------
 
-2.1 RAZ against the OTA's offset
+Wherever d_cosim is loaded, ngspice cuts the transient tolerance trtol from 7
+to 1, which doubled the time of the run bench and made the test-mode bench
+run past 40 minutes. With ``xtrtol=7`` the run bench took 17 minutes instead
+of more than 34 under the same load, and its figures moved by less than
+0.2 LSB.
+
+1.6 Standby check on every node
+-------------------------------
+
+The first standby check judged every node of the standard-cell netlist and
+found 1,033 of 5,401 between the rails: they are the middle nodes of off
+transistor stacks inside cells, which rest at any voltage. The check now
+judges the 1,058 nets between cells, the flip-flop outputs among them.
+
+2. Circuits
+============
+
+2.1 RAZ against the output stage
 --------------------------------
 
-*Open.* RAZ shorts SUMP to SUMN and OUTP to OUTN during phi1. With the
-shorted inputs the OTA has no differential feedback, so with mismatch its
-offset drives the outputs apart through the 1 um reset switch (0.36 V in the
-first mismatch sample of the offset bench), and Cf keeps that charge. The
-residue is the same in every cycle, so it cancels between a test-mode capture
-and its baseline, and after wake-up the DCT filter forgets it within 16
-cycles. A reset that holds the outputs together, for example by also
-shorting the first-stage outputs during RAZ, is still to be designed.
+The first test-mode run read every unit about 12 % high, and each capture
+carried 20 % of the one before it. RAZ shorted SUMP to SUMN and OUTP to
+OUTN, but with its inputs shorted the OTA's first stage kept the last
+differential level on its Miller capacitors, and the output stage, whose
+1/gm is about the resistance of the output switch, held 40 % of the last
+output across it. The OTA now joins its first-stage outputs while RZB is
+low (a 2 um low-threshold PMOS), so the output stage is balanced during the
+reset: the output falls to 0.25 uV in phi1 and a capture after a +0.5 %
+unit reads no trace of it. The same join keeps an offset of the OTA from
+driving the outputs apart during RAZ.
 
 2.2 Regular-threshold switches at the slow corner
 ------------------------------------------------
@@ -143,6 +162,17 @@ gate in the open-loop start-up bench.
 *Open.* The loop gain is 67 dB at ff_hot against the 80 dB budget; the
 pseudo-resistors were ruled out, and output resistance at 85 C is the likely
 cause.
+
+2.9 CMFB control at the operating point
+---------------------------------------
+
+At ff_hot the step bench started with CMC at 0.50 V against VCMC at 0.85 V:
+in an operating point the SC CMFB leaves CMC to junction and channel
+leakage, and the refresh capacitors need about 40 cycles to correct it. The
+outputs then sat 0.32 V above VCM and the summing nodes followed them. Five
+long PMOS in triode (about 10 Mohm) now tie CMC to VCMC at DC, ten times
+the refresh network's 1 Mohm, and the output common mode starts within
+35 mV of VCM at ff_hot.
 
 3. Logic
 ========

@@ -12,10 +12,10 @@ CLOSING = "end"
 BASE = "base"
 UNITS_PER_SIDE = 63
 
-# In the differential output (OUTP - OUTN) an N-side unit reads below the
-# baseline, because it is charged to VREFN. The sign turns every reading
-# into a positive charge.
-SIDE_SIGN = {"p": 1.0, "n": -1.0}
+# In the differential output (OUTP - OUTN) a unit of either side reads above
+# the baseline: a P unit charged to VREFP raises OUTP, an N unit charged to
+# VREFN lowers OUTN.
+SIDE_SIGN = {"p": 1.0, "n": 1.0}
 
 UNITS = (BASE,) + tuple(
     f"{side}{index}" for side in SIDE_SIGN for index in range(UNITS_PER_SIDE)

@@ -3,9 +3,10 @@
 * ------------------------------------------------------------------------------
 * RAZ resets Cf differentially (SUMP to SUMN, OUTP to OUTN) and only during
 * phi1, so the summing nodes stay at VCMI and the array can still transfer its
-* charge in the following phi2.
+* charge in the following phi2. RZB also goes to the OTA, which joins its
+* first-stage outputs during the reset.
 
-.subckt cf_array SUMP SUMN OUTP OUTN RAZ PH1 VDD VSS
+.subckt cf_array SUMP SUMN OUTP OUTN RAZ PH1 RZB VDD VSS
 
 * feedback capacitors
 * 64 Cu a side as four 16 Cu plates; DCT gain does not depend on Cf, so no

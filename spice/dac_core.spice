@@ -15,9 +15,9 @@ xclk  CLK STBY PH1 PH1B PH1D PH1DB PH2 PH2B PH2D PH2DB CLKL VDD VSS clkgen
 xbias STBY VBP VBN VCASP VCASN VCMI VCMC VDD VSS bias
 
 * amplifier
-xota  SUMP SUMN OUTP OUTN CMC VBP VBN VCASP VCASN STBY VDD VSS ota
+xota  SUMP SUMN OUTP OUTN CMC VBP VBN VCASP VCASN STBY RZB VDD VSS ota
 xcmfb OUTP OUTN VCM VCMC CMC PH1 PH1B PH2 PH2B VDD VSS cmfb
-xcf   SUMP SUMN OUTP OUTN RAZ PH1 VDD VSS cf_array
+xcf   SUMP SUMN OUTP OUTN RAZ PH1 RZB VDD VSS cf_array
 
 * TH complements
 xbm0  THM0  TBM0  VDD VSS th_buffer

@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------
 * ota.spice  -  two-stage fully differential OTA
 * ------------------------------------------------------------------------------
-* INP rises, OUTP falls. Sizes from tools/size_ota.py.
+* INP rises, OUTP falls. Sizes from tools/size_ota.py. RZB low joins the
+* first-stage outputs during the reset of Cf.
 
-.subckt ota INP INN OUTP OUTN CMC VBP VBN VCASP VCASN STBY VDD VSS
+.subckt ota INP INN OUTP OUTN CMC VBP VBN VCASP VCASN STBY RZB VDD VSS
 
 * ==============================================================================
 * First stage
@@ -78,5 +79,14 @@ xoffa xa  stbyb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.
 xoffb xb  stbyb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffc cm1 stbyb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffd CMC STBY  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ==============================================================================
+* Reset
+* ==============================================================================
+
+* RZB is low while Cf is reset. The first-stage outputs are joined then, so
+* the output stage is balanced and lets the RAZ switches pull the outputs
+* together; otherwise it kept 40 % of the last output across them.
+xraz xa RZB xb VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ota

@@ -15,7 +15,7 @@ REFUSED = [
     ("bad_unknown_unit.csv",     66,  "unknown unit 'n63'"),
     ("bad_missing_unit.csv",     128, "missing before the closing line: n17"),
     ("bad_at_baseline.csv",      12,  "unit p9 gives no charge"),
-    ("bad_n_above_baseline.csv", 96,  "unit n30 gives no charge"),
+    ("bad_n_below_baseline.csv", 96,  "unit n30 gives no charge"),
     ("bad_header.csv",           1,   "header 'unit,vout' found"),
     ("bad_empty.csv",            1,   "empty file"),
     ("bad_blank_line.csv",       51,  "blank line"),
@@ -58,9 +58,11 @@ def test_closing_line_may_lack_newline(cases, tmp_path):
     assert read_capture(path).counts["n62"] == 1
 
 
-def test_n_side_reads_positive_charge(cases):
+def test_both_sides_read_above_the_baseline(cases):
+    # An N unit charged to VREFN lowers OUTN, so OUTP - OUTN rises as for a P unit.
     capture = read_capture(cases / "named_errors.csv")
-    assert capture.means["n0"] < capture.means["base"]
+    assert capture.means["n0"] > capture.means["base"]
+    assert capture.means["p0"] > capture.means["base"]
     assert capture.reading("n0") > 0.0
 
 

@@ -16,7 +16,7 @@ UNITS = ("base",) + tuple(f"{side}{index}" for side in "pn" for index in range(U
 # refers both sides to one mean is caught.
 BASE_VOLTS = 0.41e-3
 UNIT_VOLTS = {"p": 2.34e-3, "n": 2.34e-3 * 0.996}
-SIDE_SIGN = {"p": 1.0, "n": -1.0}
+SIDE_SIGN = {"p": 1.0, "n": 1.0}
 
 # Noise of one capture (kT/C, differential)
 NOISE_VOLTS = 49e-6
@@ -81,7 +81,7 @@ def faulty_cases(good):
         "bad_unknown_unit.csv":      (replaced(66, lines[65].replace("n0,", "n63,")), 66),
         "bad_missing_unit.csv":      ("".join(lines[:82] + lines[83:128]) + "end,126\n", 128),
         "bad_at_baseline.csv":       (replaced(12, f"p9,{BASE_VOLTS:.9e}\n"), 12),
-        "bad_n_above_baseline.csv":  (replaced(96, f"n30,{2 * BASE_VOLTS - volts['n30']:.9e}\n"), 96),
+        "bad_n_below_baseline.csv":  (replaced(96, f"n30,{2 * BASE_VOLTS - volts['n30']:.9e}\n"), 96),
         "bad_header.csv":            (replaced(1, "unit,vout\n"), 1),
         "bad_empty.csv":             ("", 1),
         "bad_blank_line.csv":        (replaced(51, "\n" + lines[50]), 51),

@@ -26,7 +26,7 @@ Each refused capture is made from named_errors.csv with one fault. The reader's 
 | bad_unknown_unit.csv | unit `n63` | 66 |
 | bad_missing_unit.csv | n17 row left out | 128 |
 | bad_at_baseline.csv | p9 equal to the baseline | 12 |
-| bad_n_above_baseline.csv | n30 above the baseline | 96 |
+| bad_n_below_baseline.csv | n30 below the baseline | 96 |
 | bad_header.csv | header `unit,vout` | 1 |
 | bad_empty.csv | empty file | 1 |
 | bad_blank_line.csv | blank line before p48 | 51 |
