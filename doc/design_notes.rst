@@ -8,7 +8,9 @@ Design notes
 
 Each note records a failure met while designing, its cause and the fix. A
 note marked *open* has no fix yet and is listed in ``signoff/pending`` where
-it bears on a row.
+it bears on a row. Every figure here comes from a schematic simulation with
+``signoff sim`` of the bench and at the corner that the note names, run while
+the design was built; the README gives the figures of the final design.
 
 1. Simulation
 =============

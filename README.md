@@ -42,15 +42,47 @@ clocked by CLKL, which rises with phi2.
 
 ## Results
 
-The table gives each row of the specification with the figure of the run
-named beside it. Every transistor figure is from the schematic (no block is
-drawn yet), at the corner named, from `signoff sim signoff/dac.toml BENCH
---corner CORNER` on the commit that carries this table.
+The table gives each row of the specification with its figure at each
+corner. Every figure comes from the schematic transistors (no block is drawn
+yet) in one run of `.ci/run`, that is `signoff run signoff/dac.toml`, on a
+clean clone of commit 7594c0c; the commit that added this table changed only
+documents and a project row of `signoff/pending`. Rows that the
+specification holds at the typical corner alone have no other figure.
 
-RESULTS_TABLE
+| Row (limit) | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Settling after a full-scale step (0.5 LSB) | 0.19 LSB | 0.06 LSB | **0.66 LSB**, pending | step |
+| INL at 17 codes, DWA off (1.5 LSB) | 0.33 LSB | 0.05 LSB | 0.10 LSB | inl |
+| Offset at mid-code, 30 samples, mean and 3 sigma (15 mV) | -0.17 +- 6.17 mV | -0.23 +- 6.53 mV | -0.25 +- 5.96 mV | offset |
+| Power at 2 MS/s, DWA on (4 mW) | 1.54 mW | | | power |
+| Standby current, clock stopped, 27 C (2 uA) | 0.022 uA | | | standby |
+| Test-mode recovery of 8 injected errors (0.1 % of a unit) | 0.005 % | | | testmode |
+| Whole DAC from power-up, logic acting (8 LSB) | 0.11 LSB | 0.27 LSB | 1.69 LSB | run |
+| Differential loop phase margin (60 deg) | 73.5 deg | 80.6 deg | 67.4 deg | loop |
+| Common-mode loop phase margin (45 deg) | 135.2 deg | 135.4 deg | 134.6 deg | loop |
+| Bias start-up (20 us) | 3.0 us | 3.0 us | 3.0 us | startup |
+| Model INL with DWA, model agreement | not built | | | pending |
+
+The specification holds settling and INL on extracted transistors; no block
+is drawn yet, so both are schematic figures here. The loop bench closes the
+OTA with MIM capacitors equal to the array and Cf rather than with the
+arrays' own switches. Other figures of the same runs: loop gain 82.9 dB at
+tt and 67.3 dB at ff_hot, unity-gain frequency 14.8 to 21.6 MHz; output
+common mode 13 mV (tt) to 35 mV (ff_hot) from VCM at the start of the step
+bench. Power splits into 1.52 mW for the analog core, 0.023 mW for the logic
+and 0.001 mW drawn from the references.
 
 Rows that are not met at every corner, and parts not built yet, are listed in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. The output is valid 16 cycles after RAZ
+ends and 16 cycles after a new code reaches the array; an average of
+samples starts then, because each sample moves the output only half way.
+
+Test-mode captures are read by `python3 -m kabdwa.testmode CAPTURE`. In a
+noiseless simulation one capture a unit recovers its error; on silicon the
+kT/C noise of about 49 uV differential a capture needs about 4,000 averaged
+captures a unit for 0.1 % at 3 sigma on one unit, and about 7,900 for the
+worst of all 126 units to stay within 0.1 % (extractor tests with 49 uV of
+added noise, fixed seed).
 
 ## Set-up and use
 
@@ -93,4 +125,24 @@ at a review of the specification.
 
 ## Run times
 
-RUN_TIMES
+One 500 ns cycle of dac_core takes about 5 s on one thread at tt with the
+benches' 20 ns maximum step, and ngspice needs about 20 s to read the kit's
+models and the netlist; every bench was sized from these. The times below
+are from the same `.ci/run`, with six runs sharing the machine's 8 cores.
+
+| Bench | Run time a corner | Runs |
+|---|---|---|
+| step | 1 min | 3 corners |
+| inl | 18 min | 3 corners |
+| offset | 1.1 min a sample | 30 samples at 3 corners |
+| run | 17 min | 3 corners |
+| testmode | 26 min | tt |
+| power | 38 min | tt |
+| standby | 31 min | tt |
+| loop, startup | under 1.5 min | 3 corners |
+
+The whole `.ci/run` took 63 minutes, over the 30 minutes aimed at and the
+60 minutes allowed. The power and standby benches load the logic as 1,187
+standard cells, which take about 8 GB each in ngspice, so CI runs at most six
+simulations at once; a machine with two cores would need about three hours.
+This is listed in `signoff/pending`.
