@@ -43,8 +43,8 @@ def main():
         printed = dict(re.findall(r"^capacitor (unit|[pn]\d+) ([\d.eE+-]+)$", stream.read(), re.M))
     if "unit" not in printed or len(printed) != 9:
         raise SystemExit(f"testmode_post: run.log gives {len(printed)} capacitors, the unit and 8 injected expected")
-    unit = float(printed.pop("unit"))
-    injected = {name: (float(value) / unit - 1.0) * 100.0 for name, value in printed.items()}
+    nominal = float(printed.pop("unit"))
+    injected = {name: (float(value) / nominal - 1.0) * 100.0 for name, value in printed.items()}
 
     errors = element_errors(capture)
     for unit in sorted(injected, key=lambda name: (name[0], int(name[1:]))):
