@@ -45,8 +45,10 @@ clocked by CLKL, which rises with phi2.
 The table gives each row of the specification with its figure at each
 corner. Every figure comes from the schematic transistors (no block is drawn
 yet) in one run of `.ci/run`, that is `signoff run signoff/dac.toml`, on a
-clean clone of commit 7594c0c; the commit that added this table changed only
-documents and a project row of `signoff/pending`. Rows that the
+clean clone of commit 7594c0c. The commits after it changed documents, a
+project row of `signoff/pending`, one variable name in
+`benches/testmode_post.py` (its post step was run again on that run's files
+and printed the same figure) and a message of `.ci/run`. Rows that the
 specification holds at the typical corner alone have no other figure.
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
