@@ -18,8 +18,8 @@ from kabdwa.waveform import LSB_V  # noqa: E402
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("inl", "offset", "run"):
         raise SystemExit("usage: dct_post.py inl|offset|run")
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dct.txt")
-    settled = settled_codes(path)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    settled = settled_codes(os.path.join(folder, "dct.txt"))
 
     if sys.argv[1] == "offset":
         if set(settled) != {2048}:
@@ -28,7 +28,7 @@ def main():
         return
 
     if sys.argv[1] == "run":
-        count, edges = edges_in_phase(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "th.txt"),
+        count, edges = edges_in_phase(os.path.join(folder, "th.txt"),
                                       ["thm0", "thm40", "thl0", "thl21"], "ph1", float(os.environ["SIGNOFF_VDD"]))
         print(f"{edges} TH edges on four lines, {count} of them while phi1 is high")
         if edges == 0 or count:

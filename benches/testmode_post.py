@@ -10,12 +10,10 @@ import os
 import re
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from kabdwa.testmode import element_errors, recovery_error  # noqa: E402
-from kabdwa.waveform import CYCLE_S, phase_ends, read_wrdata  # noqa: E402
+from kabdwa.waveform import CYCLE_S, cycle_marks, phase_ends, read_wrdata  # noqa: E402
 
 
 def unit_name(step):
@@ -31,8 +29,7 @@ def main():
     last = int(time[-1] / CYCLE_S) - 1
     first = 6
     _, ends = phase_ends(time, columns["outp"] - columns["outn"], first, last)
-    starts = np.arange(first, last + 1) * CYCLE_S + 100e-9
-    steps = np.rint(np.interp(starts, time, columns["unitv"]) / 1e-3).astype(int)
+    steps = cycle_marks(time, columns["unitv"], first, last)
 
     rows = [f"{unit_name(step)},{value:.9e}" for step, value in zip(steps, ends)]
     capture = os.path.join(folder, "capture.csv")

@@ -5,7 +5,7 @@
 import numpy as np
 
 from kabdwa.linearity import extrapolated_value
-from kabdwa.waveform import CYCLE_S, WaveformError, phase_ends, read_wrdata
+from kabdwa.waveform import CYCLE_S, WaveformError, cycle_marks, phase_ends, read_wrdata
 
 
 def settled_codes(path):
@@ -22,8 +22,7 @@ def settled_codes(path):
     if last < 3:
         raise WaveformError(f"{path}: {last} whole cycles, at least 3 needed")
     _, ends = phase_ends(time, columns["outp"] - columns["outn"], 1, last)
-    starts = np.arange(1, last + 1) * CYCLE_S + 100e-9
-    codes = np.rint(np.interp(starts, time, columns["codev"]) / 1e-3).astype(int)
+    codes = cycle_marks(time, columns["codev"], 1, last)
 
     result, begin = {}, 0
     for index in range(1, len(codes) + 1):

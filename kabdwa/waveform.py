@@ -54,6 +54,16 @@ def phase_ends(time, values, first_cycle, last_cycle, before_s=3e-9):
     return instants, np.interp(instants, time, values)
 
 
+def cycle_marks(time, marker, first_cycle, last_cycle, step_volts=1e-3):
+    """Integer steps of a bench's marker line read in the phi1 of each cycle.
+
+    The decks set a marker (the code, or the unit read) 200 ns before the
+    cycle that samples it, so it is read 100 ns into that cycle's phi1.
+    """
+    instants = np.arange(first_cycle, last_cycle + 1) * CYCLE_S + 100e-9
+    return np.rint(np.interp(instants, time, marker) / step_volts).astype(int)
+
+
 def raw_last_point(path):
     """Every vector's value at the last point of an ngspice ASCII raw file."""
     try:
