@@ -5,7 +5,7 @@
 ROOT  := $(CURDIR)
 BUILD := build
 
-.PHONY: all test signoff run clean setup
+.PHONY: all test signoff run crossings clean setup
 
 all: logic-cosim logic-cells
 
@@ -24,6 +24,10 @@ signoff: all
 # main job: the whole DAC converting at the typical corner
 run: all
 	signoff sim signoff/dac.toml run --corner tt
+
+# short benches at the crossings of the ranges, recorded in doc/crossings.rst
+crossings: all
+	signoff run signoff/crossings.toml
 
 clean:
 	rm -rf $(BUILD) spec
