@@ -176,6 +176,18 @@ long PMOS in triode (about 10 Mohm) now tie CMC to VCMC at DC, ten times
 the refresh network's 1 Mohm, and the output common mode starts within
 35 mV of VCM at ff_hot.
 
+2.10 Phase overlap at the fast corner, low supply
+------------------------------------------------
+
+The clock generator's bench at the crossing ff, 85 C, 1.62 V found the
+bottom-plate phases overlapping by 0.25 ns: phi1d rose through 20 % of VDD
+while PH2DB, which drives the PMOS of all 126 unit phi2d gates and lags PH2D
+by about 1 ns, had not yet risen to 80 %. Each phase's NOR took the other's
+PH2D or PH1D, not its slower complement. Each NOR now takes the complement
+PHDB through an inverter, so a phase starts only once the other's last line
+is off. The same bench then read 0.66 ns of gap there and 1.14 ns at ss,
+-20 C, 1.62 V (``signoff sim signoff/crossings.toml clkgen``, schematic).
+
 3. Logic
 ========
 
