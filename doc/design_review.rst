@@ -150,3 +150,80 @@ the design as built.
        averages start then. The model bench must visit codes with unequal
        steps.
      - Datasheet rule; the model bench is pending.
+
+3. Review of the first landing
+==============================
+
+The first whole circuit was reviewed by reading its netlists, benches and
+waveforms at each corner, and by runs of the step, loop and start-up benches.
+The findings below were worked through on the schematic; each row names the
+fix taken and the bench or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-16
+     - The OTA's first-stage PMOS cascodes were in triode at ff_hot (Vds
+       0.143 V against Vdsat 0.300 V), because VCASP came from a long diode
+       that did not track the loads' Vsg. Loop gain 67 dB, settle 0.66 LSB.
+     - high
+     - FIX16
+     - COV16
+   * - DR-17
+     - After a standby release at ss_cold the first-stage outputs fell to
+       0.10 V, the common-mode sense conducted only in subthreshold, and the
+       output common mode was still 0.5 V high when RAZ ended. The startup
+       bench judged only the bias current.
+     - high
+     - FIX17
+     - COV17
+   * - DR-18
+     - The step bench's array capacitance treated the bridge parasitic as if
+       it went to OUT, and took it as a 20 fF constant.
+     - medium
+     - FIX18
+     - COV18
+   * - DR-19
+     - The loop bench closed the OTA with bare MIM capacitors, leaving out
+       about 1.2 pF a side of lines and junctions and the top-plate switch;
+       a behavioural source set CMC.
+     - medium
+     - FIX19
+     - COV19
+   * - DR-20
+     - The power bench averaged cycles 4 and 5, while RAZ is high until about
+       cycle 51, so its figure was the reset state.
+     - medium
+     - FIX20
+     - COV20
+   * - DR-21
+     - The testmode bench injected tt capacitor values at every corner:
+       -13.1 % at ss_cold and +17.2 % at ff_hot instead of 0.5 %.
+     - medium
+     - FIX21
+     - COV21
+   * - DR-22
+     - The DCT benches started the summing nodes at 0.4 V against a VCMI of
+       0.311 V (ss_cold) to 0.514 V (ff_hot), and the step bench changed its
+       code 50 ns into the measured phi2.
+     - medium
+     - FIX22
+     - COV22
+   * - DR-23
+     - CI took 63 minutes against the 60 allowed; the standard-cell benches
+       held 7 to 8 GB each and started last.
+     - medium
+     - FIX23
+     - COV23
+   * - DR-24
+     - Cs was sized for a 20 fF bridge parasitic, and a dummy unit with its
+       top plate on the bridge node would add about 53 fF.
+     - medium
+     - FIX24
+     - COV24
