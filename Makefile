@@ -36,7 +36,7 @@ clean:
 # Set-up
 # ==============================================================================
 
-# Python packages for the tests and the bench scripts; the EDA tools and the
-# kit come with the machine.
+# Python packages for the tests, the bench scripts and the layout; the EDA
+# tools and the kit come with the machine.
 setup:
-	python3 -m pip install --quiet --no-cache-dir --root-user-action=ignore pytest numpy
+	python3 -m pip install --quiet --no-cache-dir --root-user-action=ignore pytest numpy gdstk==1.0.2

@@ -1,0 +1,22 @@
+# ------------------------------------------------------------------------------
+# layout.mk  -  drawn LSB sub-array and its picture
+# ------------------------------------------------------------------------------
+
+LAYOUT_BUILD  := $(BUILD)/layout
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-picture
+
+all: layout
+
+layout: $(LAYOUT_BUILD)/lsb_array.gds
+
+$(LAYOUT_BUILD)/lsb_array.gds: layout/lsb_array.py
+	@mkdir -p $(@D)
+	python3 layout/lsb_array.py $@
+
+# committed picture for the documents; KLayout's Python module draws it
+layout-picture: doc/lsb_array.png
+
+doc/lsb_array.png: $(LAYOUT_BUILD)/lsb_array.gds layout/render.py
+	$(LAYOUT_PYTHON) layout/render.py $< $@ 1200
