@@ -6,7 +6,6 @@
 * output.
 
 .include spice/msb_array.spice
-.include spice/lsb_array.spice
 .include spice/dac_core.spice
 
 * supply and references

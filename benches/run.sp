@@ -12,7 +12,6 @@
 * Schematic transistors.
 
 .include spice/msb_array.spice
-.include spice/lsb_array.spice
 .include spice/dac_core.spice
 .include build/logic/dac_logic_cosim.spice
 
