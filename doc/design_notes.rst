@@ -210,3 +210,66 @@ Every kit transistor of the standard-cell netlist carries its own copy of the
 binned models, so the 1,187 cells take about 8 GB in ngspice, and set-up grows
 with the square of the cell count unless the ``hsa`` mode is set. The power
 and standby benches are the only ones that load them.
+
+4. Layout
+=========
+
+The notes in this section come from the drawn LSB sub-array
+(``layout/lsb_array.py``). Its figures come from ``signoff sim
+signoff/lsb_array.toml segment`` on the extracted layout.
+
+4.1 Line gate over the row tracks
+---------------------------------
+
+The first extraction found the ports VDD and OUT shorted. The line gate was
+stacked beside the rows, and its supply tracks, which run right to the
+trunks, crossed the left ends of the rows' OUT tracks on the same metal. The
+line gate now sits below the bottom dummy row, where no row track reaches.
+
+4.2 Via2 beside the MIM
+-----------------------
+
+Magic's full rules flagged every bottom-plate via2 placed 0.12 um from capm
+(capm.8, 0.1 um), which the KLayout deck passed. Magic measures the rule from
+its via2 contact area, which is larger than the cut. The via2 of each tab now
+sits 0.2 um from capm, which passes, and a dummy's via3 0.52 um from it.
+
+4.3 Tap contacts at the strip ends
+----------------------------------
+
+Magic flagged licon.7 at the ends of every tap strip: a tap must extend
+0.12 um past its contact in one direction, and the end contacts had 0.06 um
+both ways. The first contact of a strip now sits 0.205 um in.
+
+4.4 Charge integrated from saved points
+---------------------------------------
+
+The first segment bench took the charges from ``meas integ`` of the virtual
+grounds' currents. The MSB unit's charge moved by 0.14 % from one run to the
+next (0.09 LSB of the figure), because the trapezoid over the saved time
+points misses the 10 ps edges. Each current now charges 1 pF through a
+current-controlled source, so the simulator's own integration counts it, and
+the unit reads 53.045 fF at tt, the kit's value for 5.15 x 5.15 um.
+
+4.5 Cs sized for an estimated bridge parasitic
+----------------------------------------------
+
+With Cs sized for 20 fF of bridge wiring (l = 5.11 um) the extracted
+sub-array weighed about 0.9 LSB too much at tt. The extraction gives 62 fF
+from the bridge to nodes that hold still in phi2 (45 fF of it to VSS, which
+holds the shields under the straps and the spine), and 1.24 fF from each
+unit's top plate to its own bottom plate. The second term moves with the bottom plate and adds to
+each LSB unit but not to the MSB unit, which outweighs the larger Cp. Cs
+with l = 5.04 um gives -0.001 LSB at tt, -0.080 LSB at ss_cold and +0.097 LSB
+at ff_hot. The spread comes from the wiring, which does not follow the MIM's
+corner.
+
+4.6 Step bench on the extracted block
+-------------------------------------
+
+*Open.* The step bench reads Cs by its schematic instance
+(``@c.xdut.xlsbp.xcs.c1``), which the extracted netlist renumbers, and
+assumes 20 fF of bridge wiring. On the extracted block it stops with
+"no such device". A copy of the bench that reads the extracted Cs (run
+outside the project) gave 0.41 LSB at tt against 0.28 LSB on the schematic,
+with its charge-sharing reference still built on 20 fF.
