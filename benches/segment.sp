@@ -5,16 +5,16 @@
 * The sub-array is clocked as in the DAC: bottom plates to VREF (SEL high) or
 * VCM (SEL low) in phi1, to OUT in phi2, with the bridge reset to VCMI in phi1.
 * TOP is held at VCMI through 100 ohm, the summing node's level, and the
-* charge that the array sends into it is integrated over each phi2. Cycle 1
-* has all 63 units at VREF and cycle 2 at VCM, so their difference is the
-* sub-array's full-scale charge. The MSB unit is the kit's 5 x 5 um MIM, whose
-* bottom plate steps by the same VREF - VCM at 1.2 us. Its charge sets the
-* unit, so
+* charge that the array sends into it is counted from late phi1 to the end
+* of phi2. Cycle 1 has all 63 units at VREF and cycle 2 at VCM, so their
+* difference is the sub-array's full-scale charge. The MSB unit is the kit's
+* 5 x 5 um MIM, whose bottom plate steps by the same VREF - VCM at 1.2 us.
+* Its charge sets the unit, so
 *
-*     error_lsb = 64 x (Q(cycle 1) - Q(cycle 2)) / Q(MSB unit) - 63
+*     signed_error_lsb = 64 x (Q(cycle 1) - Q(cycle 2)) / Q(MSB unit) - 63
 *
-* is the DAC's error at the segment boundary. The block is the extracted
-* layout when signoff runs it.
+* is the DAC's error at the segment boundary, and error_lsb its magnitude.
+* The block is the extracted layout when signoff runs it.
 
 * supply, references and the summing-node level
 vdd   vdd      0 {vdd}
