@@ -225,5 +225,9 @@ fix taken and the bench or run that covers it now.
      - Cs was sized for a 20 fF bridge parasitic, and a dummy unit with its
        top plate on the bridge node would add about 53 fF.
      - medium
-     - FIX24
-     - COV24
+     - The dummy units are shorted plate to plate on VSS, off the bridge
+       node, and Cs is resized on the extracted bridge parasitic (about
+       62 fF) to w = 5 um, l = 5.04 um.
+     - ``segment`` row of ``signoff/lsb_array.toml`` on the extracted
+       sub-array at tt, ss_cold and ff_hot; ``inl`` on the extracted
+       sub-array.
