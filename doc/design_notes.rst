@@ -223,6 +223,38 @@ binned models, so the 1,187 cells take about 8 GB in ngspice, and set-up grows
 with the square of the cell count unless the ``hsa`` mode is set. The power
 and standby benches are the only ones that load them.
 
+3.5 Run time of the standard-cell benches
+-----------------------------------------
+
+The power and standby benches took 38 and 31 minutes in CI, where they
+started last. ngspice's ``rusage`` split the power run at tt into 2.3 minutes
+of set-up, 4 minutes for the operating point and 36 minutes of transient, 22
+of them spent factoring the matrix. With the logic the matrix has 71,000
+equations, which the default solver (Sparse 1.3) factors slowly. Both decks
+now set ``.options klu``, and device evaluation is the larger part of what is
+left. The figures agree within 0.01 % where both finished. The standby run on
+the default solver was stopped at its 40-minute limit.
+
+=======  ============  ===========  ============  ===========  ===========
+Bench    Figure,       Time,        Figure,       Time,        Peak memory
+         Sparse 1.3    Sparse 1.3   KLU           KLU
+=======  ============  ===========  ============  ===========  ===========
+power    1.55851 mW    41.7 min     1.55864 mW    9.4 min      7.9 GB
+standby  no figure     over 40 min  0.022877 uA   7.8 min      8.0 GB
+=======  ============  ===========  ============  ===========  ===========
+
+Each figure comes from ``signoff sim signoff/dac.toml BENCH --corner tt`` on
+one thread, with the LSB sub-array extracted and the other blocks as
+schematics, while other simulations shared the machine. The solver leaves
+the memory as it was: ngspice keeps a model card and an instance for every
+kit transistor, about 0.7 MB each, so ``.ci/run`` takes its job count from
+the free memory, with room for both runs at once beside the others.
+
+A shorter standby window would not give the same figure. Averaged over 4 us
+windows, the supply current falls from 25.1 nA (4 to 8 us) to 22.8 nA (16 to
+20 us), so the current has not settled by 12 us and the 12 to 20 us window
+stays.
+
 4. Layout
 =========
 
