@@ -232,23 +232,26 @@ of set-up, 4 minutes for the operating point and 36 minutes of transient, 22
 of them spent factoring the matrix. With the logic the matrix has 71,000
 equations, which the default solver (Sparse 1.3) factors slowly. Both decks
 now set ``.options klu``, and device evaluation is the larger part of what is
-left. The figures agree within 0.01 % where both finished. The standby run on
-the default solver was stopped at its 40-minute limit.
+left. Power agrees within 0.01 %. Standby reads 0.6 % higher, because the
+logic's share moves from 11.43 nA to 11.57 nA, and stays 87 times inside its
+limit. Every logic net still ends at a rail.
 
 =======  ============  ===========  ============  ===========  ===========
 Bench    Figure,       Time,        Figure,       Time,        Peak memory
          Sparse 1.3    Sparse 1.3   KLU           KLU
 =======  ============  ===========  ============  ===========  ===========
 power    1.55851 mW    41.7 min     1.55864 mW    9.4 min      7.9 GB
-standby  no figure     over 40 min  0.022877 uA   7.8 min      8.0 GB
+standby  0.022744 uA   43.8 min     0.022877 uA   7.8 min      8.0 GB
 =======  ============  ===========  ============  ===========  ===========
 
 Each figure comes from ``signoff sim signoff/dac.toml BENCH --corner tt`` on
 one thread, with the LSB sub-array extracted and the other blocks as
-schematics, while other simulations shared the machine. The solver leaves
-the memory as it was: ngspice keeps a model card and an instance for every
-kit transistor, about 0.7 MB each, so ``.ci/run`` takes its job count from
-the free memory, with room for both runs at once beside the others.
+schematics, while other simulations shared the machine. The standby run on
+the default solver passed the bench's 40-minute limit and was run again with
+a longer one. The solver leaves the memory as it was: ngspice keeps a model
+card and an instance for every kit transistor, about 0.7 MB each, so
+``.ci/run`` takes its job count from the free memory, with room for both runs
+at once beside the others.
 
 A shorter standby window would not give the same figure. Averaged over 4 us
 windows, the supply current falls from 25.1 nA (4 to 8 us) to 22.8 nA (16 to
