@@ -26,3 +26,28 @@ xdut vdd 0 vrefp vrefn vcm clk stby thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 thm8
 * loads
 cload_p outp 0 5p
 cload_n outn 0 5p
+
+* summing-node start
+* The summing nodes float outside phi2, so no operating point sets them. A
+* bench that instances sum_start on xdut.sump, xdut.sumn and xdut.vcmi ties
+* them to a copy of the corner's VCMI in the operating point and lets them go
+* at 2 ns, as an initial condition would.
+.subckt sum_start SUMP SUMN VCMI
+.model start sw vt=0.5 vh=0 ron=100 roff=1e15
+bcopy COPY 0 v = v(VCMI)
+vstart START 0 pwl(0 1 1n 1 2n 0)
+sstart_p SUMP COPY START 0 start
+sstart_n SUMN COPY START 0 start
+.ends sum_start
+
+* operating-point VCMI
+* VCMI dips by about 0.13 V in the first phi1 and takes 1 us to recover, so
+* a bench that needs it steady takes HELD, its operating-point value.
+.subckt vcmi_held VCMI HELD
+.model sample sw vt=0.5 vh=0 ron=100 roff=1e15
+bcopy COPY 0 v = v(VCMI)
+vsample SAMPLE 0 pwl(0 1 1n 1 2n 0)
+ssample COPY STORED SAMPLE 0 sample
+cstored STORED 0 1p
+bheld HELD 0 v = v(STORED)
+.ends vcmi_held

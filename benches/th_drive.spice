@@ -3,6 +3,8 @@
 * ------------------------------------------------------------------------------
 * MCODE and LCODE carry the sub-codes as 10 mV a unit. Each line switches
 * through 10 kohm into 100 fF, which gives a 1 ns edge like a logic output.
+* code_latch hands the deck's codes on at the rise of CLKL, as the logic
+* does, so a deck may change them at any time in phi1.
 
 .subckt th_drive MCODE LCODE THM0 THM1 THM2 THM3 THM4 THM5 THM6 THM7 THM8 THM9 THM10 THM11 THM12 THM13 THM14 THM15 THM16 THM17 THM18 THM19 THM20 THM21 THM22 THM23 THM24 THM25 THM26 THM27 THM28 THM29 THM30 THM31 THM32 THM33 THM34 THM35 THM36 THM37 THM38 THM39 THM40 THM41 THM42 THM43 THM44 THM45 THM46 THM47 THM48 THM49 THM50 THM51 THM52 THM53 THM54 THM55 THM56 THM57 THM58 THM59 THM60 THM61 THM62 THL0 THL1 THL2 THL3 THL4 THL5 THL6 THL7 THL8 THL9 THL10 THL11 THL12 THL13 THL14 THL15 THL16 THL17 THL18 THL19 THL20 THL21 THL22 THL23 THL24 THL25 THL26 THL27 THL28 THL29 THL30 THL31 THL32 THL33 THL34 THL35 THL36 THL37 THL38 THL39 THL40 THL41 THL42 THL43 THL44 THL45 THL46 THL47 THL48 THL49 THL50 THL51 THL52 THL53 THL54 THL55 THL56 THL57 THL58 THL59 THL60 THL61 THL62
 
@@ -389,3 +391,27 @@ rl62 SL62 THL62 10k
 cl62 THL62 0 100f
 
 .ends th_drive
+
+* code latch
+* Master and slave sample-and-holds. The master follows the codes while CLKL
+* is low, and the slave takes the master's value through a buffer while it
+* is high.
+
+.subckt code_latch CLKL MCODE LCODE MHELD LHELD
+.model follow_low  sw vt={-vdd / 2} vh=0 ron=1k roff=1e15
+.model follow_high sw vt={vdd / 2}  vh=0 ron=1k roff=1e15
+
+* master
+sm_m MCODE MM 0 CLKL follow_low
+sm_l LCODE ML 0 CLKL follow_low
+cm_m MM 0 1p
+cm_l ML 0 1p
+
+* slave
+bb_m MB 0 v = v(MM)
+bb_l LB 0 v = v(ML)
+ss_m MB MHELD CLKL 0 follow_high
+ss_l LB LHELD CLKL 0 follow_high
+cs_m MHELD 0 1p
+cs_l LHELD 0 1p
+.ends code_latch

@@ -3,12 +3,15 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 
 import numpy as np
 
 from kabdwa.capture import (
     BASE,
+    CLOSING,
+    HEADER,
     SIDE_SIGN,
     UNITS,
     UNITS_PER_SIDE,
@@ -16,6 +19,7 @@ from kabdwa.capture import (
     CaptureError,
     read_capture,
 )
+from kabdwa.waveform import CYCLE_S, cycle_marks, phase_ends, read_wrdata
 
 SIDES = tuple(SIDE_SIGN)
 
@@ -63,6 +67,57 @@ def recovery_error(errors, injected):
             raise ValueError(f"{UNITS_PER_SIDE} errors expected on side {side}, got shape {extracted.shape}")
         worst = max(worst, float(np.max(np.abs(extracted - wanted))) * 100.0)
     return worst
+
+
+def recovery_error_against(errors, reference, injected):
+    """Recovery error once each unit's own error, read in a run without injection, is taken out."""
+    removed = tuple(
+        np.asarray(side, dtype=float) - np.asarray(own, dtype=float)
+        for side, own in zip(errors, reference)
+    )
+    return recovery_error(removed, injected)
+
+
+# ------------------------------------------------------------------------------
+# Bench output
+# ------------------------------------------------------------------------------
+
+FIRST_CYCLE = 6
+PRINTED = re.compile(r"^capacitor xmsb([pn])\.xc(\d+) (\S+) (\S+)$", re.M)
+
+
+def unit_name(step):
+    """Unit of a UNITV step (side x 64 + unit + 1); unit 63 is the baseline."""
+    side, unit = divmod(step - 1, 64)
+    if side not in (0, 1) or not 0 <= unit <= 63:
+        raise ValueError(f"UNITV step {step} names no unit")
+    return BASE if unit == 63 else f"{'pn'[side]}{unit}"
+
+
+def write_capture(wrdata_path, capture_path):
+    """Capture file from the bench's OUTP, OUTN and UNITV, one row a cycle from cycle 6."""
+    time, columns = read_wrdata(wrdata_path, ["outp", "outn", "unitv"])
+    last = int(time[-1] / CYCLE_S) - 1
+    _, ends = phase_ends(time, columns["outp"] - columns["outn"], FIRST_CYCLE, last)
+    steps = cycle_marks(time, columns["unitv"], FIRST_CYCLE, last)
+    rows = [f"{unit_name(step)},{value:.9e}" for step, value in zip(steps, ends)]
+    with open(capture_path, "w") as stream:
+        stream.write(f"{HEADER}\n" + "\n".join(rows) + f"\n{CLOSING},{len(rows)}\n")
+    return len(rows)
+
+
+def printed_injection(log_text, expected=8):
+    """Injected errors in percent, from the capacitor values that the bench printed before and after."""
+    printed = PRINTED.findall(log_text)
+    if len(printed) != expected:
+        raise ValueError(f"the log gives {len(printed)} injected capacitors, {expected} expected")
+    injected = {}
+    for side, unit, before, after in printed:
+        try:
+            injected[f"{side}{unit}"] = (float(after) / float(before) - 1.0) * 100.0
+        except ValueError:
+            raise ValueError(f"garbled capacitor value on unit {side}{unit}") from None
+    return injected
 
 
 def error_lines(errors):
