@@ -24,7 +24,8 @@ vselp sel_p 0 {vdd}
 vseln sel_n 0 {vdd}
 vraz  raz   0 0
 
-.ic v(outp)={vcm} v(outn)={vcm} v(xdut.sump)=0.4 v(xdut.sumn)=0.4
+xstart xdut.sump xdut.sumn xdut.vcmi sum_start
+.ic v(outp)={vcm} v(outn)={vcm}
 
 .control
 set num_threads=1

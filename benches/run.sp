@@ -67,7 +67,7 @@ cload_n outn 0 5p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(codev) v(raz) v(ready) v(thm0) v(thm40) v(thl0) v(thl21) v(xdut.ph1)
+save v(outp) v(outn) v(codev) v(raz) v(ready) v(thm0) v(thm40) v(thl0) v(thl21) v(xdut.ph1) i(vdd)
 tran 20n 47520n
 wrdata dct.txt v(outp) v(outn) v(codev)
 wrdata th.txt v(thm0) v(thm40) v(thl0) v(thl21) v(xdut.ph1)
@@ -76,5 +76,20 @@ meas tran ready_at when v(ready)=0.9 rise=1
 let raz_cycle = raz_end / 500n
 let ready_cycle = ready_at / 500n
 echo "raz ends in cycle $&raz_cycle, ready in cycle $&ready_cycle"
+
+* output common mode at ready, against the same phase of the last cycle
+let out_cm = (v(outp) + v(outn)) / 2
+let final_at = ready_at + 500n * floor((47520n - ready_at) / 500n)
+meas tran cm_at_ready find out_cm at=$&ready_at
+meas tran cm_final find out_cm at=$&final_at
+let ready_cm_error = abs(cm_at_ready - cm_final) * 1000
+echo "ready_cm_error_mv = $&ready_cm_error"
+
+* analog supply power over the whole cycles after RAZ
+let conversion_from = 500n * ceil(raz_end / 500n)
+meas tran supply_current avg i(vdd) from=$&conversion_from to=47500n
+meas tran supply_volts find v(vdd) at=47500n
+let conversion_power = -supply_current * supply_volts * 1000
+echo "conversion_power_mw = $&conversion_power"
 .endc
 .end
