@@ -70,12 +70,15 @@ xstart xdut.sump xdut.sumn xdut.vcmi sum_start
 set num_threads=1
 
 * element errors
-* Each named unit is scaled by its own value at the corner, read after an
-* operating point. The operating point comes first: with d_cosim loaded,
-* ngspice crashes on any vector made before the first analysis. The values
-* before and after are printed for the extraction. SIZE is the injected
-* fraction.
-op
+* Each named unit is scaled by its own value at the corner, read 1 ns into
+* the run. The run stops there because nothing may come before it: with
+* d_cosim loaded, ngspice crashes on a vector made before the first
+* analysis, and a separate operating point leaves the co-simulator without
+* its ports in the transient that follows. The values before and after are
+* printed for the extraction. SIZE is the injected fraction.
+save v(outp) v(outn) v(unitv)
+stop when time > 1n
+tran 20n 67520n
 let size = 0.005
 foreach unit xmsbp.xc3 xmsbp.xc40 xmsbn.xc22 xmsbn.xc61
   let before = @c.xdut.{$unit}.c1[capacitance]
@@ -89,9 +92,8 @@ foreach unit xmsbp.xc17 xmsbp.xc58 xmsbn.xc6 xmsbn.xc35
   alter @c.xdut.{$unit}.c1[capacitance] = after
   echo "capacitor $unit $&before $&after"
 end
-
-save v(outp) v(outn) v(unitv)
-tran 20n 67520n
+delete all
+resume
 wrdata capture.txt v(outp) v(outn) v(unitv)
 .endc
 .end

@@ -84,6 +84,40 @@ found 1,033 of 5,401 between the rails: they are the middle nodes of off
 transistor stacks inside cells, which rest at any voltage. The check now
 judges the 1,058 nets between cells, the flip-flop outputs among them.
 
+1.7 Start of the DCT benches
+----------------------------
+
+The step, inl and offset benches started the summing nodes at 0.4 V, while
+VCMI is 0.311 V at ss_cold and 0.514 V at ff_hot, and the step bench changed
+its code 50 ns into the phi2 that it measures. The logic moves TH at the rise
+of CLKL, at the start of phi2. The benches now tie the summing nodes to a
+copy of VCMI in the operating point and let them go at 2 ns (``sum_start``
+in ``benches/fixture.spice``), and the deck-driven codes pass a latch clocked
+by CLKL (``code_latch`` in ``benches/th_drive.spice``). VCMI itself dips by
+about 0.13 V in the first phi1 and recovers over 1 us (step bench at tt,
+extracted LSB sub-array), so a measurement that needs it steady takes its
+operating-point value (``vcmi_held``).
+
+1.8 Vectors made before the first analysis
+------------------------------------------
+
+With d_cosim loaded, the testmode deck died with a segmentation fault before
+its first analysis whenever a ``let`` stood ahead of it. Adding or removing
+one unrelated source moved the fault in and out, so it looked like a netlist
+problem. An operating point run first avoided the crash, but the transient
+after it found the co-simulator with no ports (``mismatched XSPICE/co-simulator
+input counts: 24/0``) and ran with the logic dead. The deck now stops its only
+transient at 1 ns, reads and alters the capacitors there, and resumes.
+
+1.9 Test-mode injection at the capacitor corners
+------------------------------------------------
+
+The testmode bench set its eight injected units to the typical values
+(53.31 and 52.78 fF), which inject -13 % at ss_cold and +17 % at ff_hot.
+At 1 ns into the run the deck now reads each injected unit and scales it
+by 1.005 or 0.995, so the injection follows the corner and, with mismatch
+on, the unit's own draw.
+
 2. Circuits
 ============
 
@@ -285,3 +319,39 @@ assumes 20 fF of bridge wiring. On the extracted block it stops with
 "no such device". A copy of the bench that reads the extracted Cs (run
 outside the project) gave 0.41 LSB at tt against 0.28 LSB on the schematic,
 with its charge-sharing reference still built on 20 fF.
+
+4.7 Weights of the extracted LSB sub-array
+------------------------------------------
+
+The fix of 4.6. The charge-sharing reference needs the array capacitance
+63 Cu + Cs 64 Cu / (64 Cu + Cp + Cs), with Cp to nodes that hold still, and
+not the earlier Cs (64 Cu + Cp) / (64 Cu + Cp + Cs), which counted Cp as if
+it went to the output. The step bench now measures the sub-array's weights
+on a second lsb_array instance (``xlsbm``), which is the extracted block
+whenever the core's is. Its TOP is held at the operating-point VCMI, and the
+charge into TOP is integrated through a current-controlled source, as in
+4.4, while VREF steps 0.3 V with every unit selected and then OUT steps
+0.3 V with every bottom plate on it. The MSB unit and Cf are still read by
+name from the schematic blocks.
+
+.. list-table:: Step bench, extracted LSB sub-array (``signoff sim signoff/dac.toml step --corner C``)
+   :header-rows: 1
+
+   * - Corner
+     - Code 63 weight (Cu)
+     - Whole sub-array (Cu)
+     - settle_error_lsb
+   * - tt
+     - 0.9844
+     - 1.0003
+     - 0.12
+   * - ss_cold
+     - 0.9831
+     - 0.9990
+     - 0.18
+   * - ff_hot
+     - 0.9860
+     - 1.0019
+     - 0.79
+
+The ff_hot figure misses the 0.5 LSB row for the OTA's gain there (2.8).
