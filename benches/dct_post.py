@@ -19,7 +19,8 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("inl", "offset", "run"):
         raise SystemExit("usage: dct_post.py inl|offset|run")
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    settled = settled_codes(os.path.join(folder, "dct.txt"))
+    # the offset run converts from cycle 0
+    settled = settled_codes(os.path.join(folder, "dct.txt"), first_cycle=0 if sys.argv[1] == "offset" else 1)
 
     if sys.argv[1] == "offset":
         if set(settled) != {2048}:

@@ -4,8 +4,10 @@
 * ------------------------------------------------------------------------------
 * The run starts with OUTP = OUTN and SUMP = SUMN, so Cf holds no
 * differential charge, and samples code 2048 from cycle 0. Its settled
-* output, extrapolated by dct_post.py from the phi2 ends of cycles 1 to 3, is
-* compared with 2048 LSB. One mismatch sample a run. Schematic transistors.
+* output, extrapolated by dct_post.py from the phi2 ends of cycles 0 to 2, is
+* compared with 2048 LSB. One mismatch sample a run. The three cycles are the
+* fewest that the extrapolation takes; starting it at cycle 1, one cycle
+* later, moved the figure by 0.03 mV at most.
 
 .include benches/fixture.spice
 
@@ -30,7 +32,7 @@ xstart xdut.sump xdut.sumn xdut.vcmi sum_start
 .control
 set num_threads=1
 save v(outp) v(outn) v(codev)
-tran 20n 2020n
+tran 20n 1520n
 wrdata dct.txt v(outp) v(outn) v(codev)
 .endc
 .end

@@ -8,21 +8,21 @@ from kabdwa.linearity import extrapolated_value
 from kabdwa.waveform import CYCLE_S, WaveformError, cycle_marks, phase_ends, read_wrdata
 
 
-def settled_codes(path):
+def settled_codes(path, first_cycle=1):
     """Settled differential output of every code held in a run, in volts.
 
     The table holds OUTP, OUTN and CODEV (1 mV a code, valid in the phi1 of
     the cycle that samples it). The value of a code is extrapolated from the
     phi2 ends of three of its cycles: the last three for the run's final code,
     and otherwise the three before its last, because the next code's TH edge
-    falls inside its last phi2.
+    falls inside its last phi2. Cycles before first_cycle are left out.
     """
     time, columns = read_wrdata(path, ["outp", "outn", "codev"])
     last = int(time[-1] / CYCLE_S) - 1
-    if last < 3:
-        raise WaveformError(f"{path}: {last} whole cycles, at least 3 needed")
-    _, ends = phase_ends(time, columns["outp"] - columns["outn"], 1, last)
-    codes = cycle_marks(time, columns["codev"], 1, last)
+    if last - first_cycle + 1 < 3:
+        raise WaveformError(f"{path}: {last - first_cycle + 1} whole cycles from cycle {first_cycle}, at least 3 needed")
+    _, ends = phase_ends(time, columns["outp"] - columns["outn"], first_cycle, last)
+    codes = cycle_marks(time, columns["codev"], first_cycle, last)
 
     result, begin = {}, 0
     for index in range(1, len(codes) + 1):

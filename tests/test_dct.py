@@ -62,6 +62,20 @@ def test_final_code_needs_three_cycles(tmp_path):
         settled_codes(path)
 
 
+def test_run_converting_from_cycle_zero(tmp_path):
+    path = tmp_path / "dct.txt"
+    time = np.arange(0, 3 * CYCLE_S + 20e-9, 10e-9)
+    output = np.zeros_like(time)
+    value = 0.0
+    for cycle in range(3):
+        value += 0.45 * (2048 * LSB_V - value)
+        output[time >= cycle * CYCLE_S + 250e-9] = value
+    write_table(path, time, 0.8 + output / 2, 0.8 - output / 2, np.full_like(time, 2.048))
+    assert settled_codes(path, first_cycle=0)[2048] == pytest.approx(2048 * LSB_V, abs=1e-3 * LSB_V)
+    with pytest.raises(WaveformError, match="2 whole cycles from cycle 1"):
+        settled_codes(path)
+
+
 def test_code_held_twice_fails(tmp_path):
     path = tmp_path / "dct.txt"
     dct_run(path, [0, 100, 0], 5)
