@@ -5,7 +5,8 @@
 * Cycle 0 clears Cf with RAZ. Each code is then held for 5 cycles, in rising
 * order, with the LSB sub-array empty (64) and full (63, 127, 4095) among them.
 * dct_post.py extrapolates each code's settled output from its last three
-* phi2 ends and removes end-point gain and offset. Schematic transistors.
+* phi2 ends and removes end-point gain and offset. Schematic
+* transistors, with the drawn LSB sub-array extracted.
 
 .include benches/fixture.spice
 
@@ -28,6 +29,10 @@ vraz  raz   0 pwl(0 {vdd} 300n {vdd} 301n 0)
 
 xstart xdut.sump xdut.sumn xdut.vcmi sum_start
 .ic v(outp)={vcm} v(outn)={vcm}
+
+* The extracted LSB sub-array's coupling capacitors made the default solver
+* twice as slow as KLU.
+.options klu
 
 .control
 set num_threads=1

@@ -45,8 +45,7 @@ xlogic clkl rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 co
 
 * KLU cuts this run to a quarter or less: the logic brings the matrix to
 * 71,000 equations, and the default solver spent most of the run factoring
-* it. The benches without the logic stay on the default, which is faster
-* there.
+* it.
 .options klu
 
 .ic v(outp)={vcm} v(outn)={vcm} v(xdut.sump)=0.4 v(xdut.sumn)=0.4

@@ -9,7 +9,7 @@
 * settled output and compares it, less code 0's, with code x 1 LSB. CODEV
 * (1 mV a code) marks the cycles in which the array samples each code. Four
 * TH lines are checked against phi1: none may move while it is high.
-* Schematic transistors.
+* Schematic transistors, with the drawn LSB sub-array extracted.
 
 .include spice/msb_array.spice
 .include spice/dac_core.spice
@@ -65,9 +65,13 @@ xdut vdd 0 vrefp vrefn vcm clk stby thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 thm8
 cload_p outp 0 5p
 cload_n outn 0 5p
 
+* The extracted LSB sub-array's coupling capacitors made the default solver
+* twice as slow as KLU.
+.options klu
+
 .control
 set num_threads=1
-save v(outp) v(outn) v(codev) v(raz) v(ready) v(thm0) v(thm40) v(thl0) v(thl21) v(xdut.ph1) i(vdd)
+save v(outp) v(outn) v(codev) v(raz) v(ready) v(thm0) v(thm40) v(thl0) v(thl21) v(xdut.ph1) v(vdd) i(vdd)
 tran 20n 47520n
 wrdata dct.txt v(outp) v(outn) v(codev)
 wrdata th.txt v(thm0) v(thm40) v(thl0) v(thl21) v(xdut.ph1)

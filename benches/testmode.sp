@@ -8,7 +8,7 @@
 * the baseline, p0 to p62, the baseline, n0 to n62 and the baseline. UNITV marks
 * the unit that the array samples in each cycle, 1 mV a step (side x 64 +
 * unit + 1). testmode_post.py writes the capture file and extracts the errors.
-* Schematic transistors.
+* Schematic transistors, with the drawn LSB sub-array extracted.
 
 .include benches/fixture.spice
 
@@ -65,6 +65,10 @@ xlogic clkl rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 co
 
 xstart xdut.sump xdut.sumn xdut.vcmi sum_start
 .ic v(outp)={vcm} v(outn)={vcm}
+
+* The extracted LSB sub-array's coupling capacitors made the default solver
+* twice as slow as KLU.
+.options klu
 
 .control
 set num_threads=1

@@ -44,8 +44,12 @@ put the run bench at five hours. Three causes were found.
   moved to the sub-array edge (line_gate), and the TH complement is made once
   a line (th_buffer), which leaves 6 transistors a unit.
 
-A cycle now takes about 5 s at tt. The KLU solver was slower than the
-default here and is not used.
+A cycle then took about 5 s at tt, and the KLU solver was slower than the
+default. The extracted LSB sub-array brings about 3,300 coupling capacitors
+an instance, and a cycle grew to about 19 s on a loaded machine. KLU now
+halves it: the step bench at tt took 1.6 minutes against 3.0 on the default
+solver, with settle within 0.001 LSB of it (``signoff sim`` of both decks on
+the extracted sub-array). The DAC benches use KLU.
 
 1.3 Trapezoidal ringing at the phase ends
 -----------------------------------------
