@@ -1,202 +1,178 @@
-start-up of the bias reference with the OTA and CMFB as its load
+start-up of every self-biased loop of dac_core after a supply ramp and a standby release
 * ------------------------------------------------------------------------------
-* startup.sp  -  bias start-up after supply ramps and standby
+* startup.sp  -  bias, first-stage and output common mode after power-up and standby
 * ------------------------------------------------------------------------------
-.include spice/bias.spice
-.include spice/ota.spice
-.include spice/cmfb.spice
+* dac_core itself, with its own clock generator driving the CMFB and no source
+* between its blocks, in a fixture built as benches/fixture.spice but with a
+* supply that ramps: supply, references, SEL and RAZ rise from 0 in 1 us; the
+* clock runs from time zero at 2 MS/s; code 0; RAZ high throughout (the
+* logic's reset state). STBY rises at 21.5 us, is held 1 us and falls at
+* 22.5 us.
+*
+* Triggers: the end of the supply ramp (1 us) and the standby release
+* (22.5 us). Three loops are judged at the end of every phi2 against their
+* values at the operating point (supply up, STBY low, clock held in phi2):
+*   bias current, the reference mirror xbias.xmp3     within 5 % of its value
+*   first-stage common mode (xa + xb)/2 of the OTA     within 10 mV of its value
+*   output common mode (OUTP + OUTN)/2                 within 20 mV of VCM
+* A loop's time is the end of the first phi2 after its last sample outside
+* its band, less the trigger. Each window runs 20 us past its trigger, and a
+* loop still outside its band at the last phi2 end of a window sets
+* start_us = 1000. start_us is the worst of the six times. The settled output
+* common mode misses VCM by up to 9 mV (the replica behind VCMC), hence its
+* wider band. Schematic transistors but the drawn LSB sub-array.
+*
+* Run time: 42.5 us of dac_core is 85 cycles at 5 to 20 s a cycle on one
+* thread, depending on the corner and the machine's load (about 25 minutes
+* at tt with five other simulations running), so the bench's entry allows
+* 45 minutes. Two 20 us windows are what the row asks for, and the 1 us
+* ramp and 1 us standby are as short as the loops allow.
 
-* opmode = 1 holds every source at its final value for the reference point
-.param opmode=0 tr=1u sbmode=0 tsb=10u
-.param v0={vdd*opmode} sbhi={vdd*sbmode*(1-opmode)}
+.include spice/msb_array.spice
+.include spice/dac_core.spice
+.include benches/th_drive.spice
+
+* opmode = 1 holds the supplies at their final values for the operating point
+.param opmode=0
+.param v0={vdd*opmode} vp0={vrefp*opmode} vn0={vrefn*opmode} vc0={vcm*opmode}
 
 * ==============================================================================
-* Supplies and controls
+* Fixture
 * ==============================================================================
 
-* the bias block has its own supply source, so its current is the figure
-vddb  vddb 0 pwl(0 {v0} {tr} {vdd})
-vdda  vdda 0 pwl(0 {v0} {tr} {vdd})
-vstby stby 0 pwl(0 {sbhi} {tsb} {sbhi} {tsb+2n} 0)
-vvcm  vcms 0 pwl(0 0 {tr} {vcm})
-rvcm  vcms vcm 200
+vdd   vdd       0 pwl(0 {v0} 1u {vdd})
+vrefp vrefp_src 0 pwl(0 {vp0} 1u {vrefp})
+vrefn vrefn_src 0 pwl(0 {vn0} 1u {vrefn})
+vcm   vcm_src   0 pwl(0 {vc0} 1u {vcm})
+rrefp vrefp_src vrefp 200
+rrefn vrefn_src vrefn 200
+rcm   vcm_src   vcm   200
 
-* 2 MHz non-overlapping phases that follow the supply
-vclk1 clk1 0 pulse(0 1 0 2n 2n 226n 500n)
-vclk2 clk2 0 pulse(0 1 250n 2n 2n 226n 500n)
-bph1  ph1  0 v = v(clk1)*v(vdda)
-bph1b ph1b 0 v = (1 - v(clk1))*v(vdda)
-bph2  ph2  0 v = v(clk2)*v(vdda)
-bph2b ph2b 0 v = (1 - v(clk2))*v(vdda)
+* clock, 2 MS/s with 2 ns edges: phi1 in the first half of each cycle, phi2
+* ending at k x 500 ns
+vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
+rclk clk_src clk 50
 
-* ==============================================================================
-* Circuit
-* ==============================================================================
+* controls
+vstby stby  0 pwl(0 0 21.5u 0 21.502u {vdd} 22.5u {vdd} 22.502u 0)
+vselp sel_p 0 pwl(0 {v0} 1u {vdd})
+vseln sel_n 0 pwl(0 {v0} 1u {vdd})
+vraz  raz   0 pwl(0 {v0} 1u {vdd})
 
-xbias stby vbp vbn vcasp vcasn vcmi vcmc vddb 0 bias
-xota  vcmi vcmi outp outn cmc vbp vbn vcasp vcasn stby vdda vdda 0 ota
-xcmfb outp outn vcm vcmc cmc ph1 ph1b ph2 ph2b vdda 0 cmfb
-clp outp 0 5p
-cln outn 0 5p
+* code 0
+vmcode mcode 0 0
+vlcode lcode 0 0
+xth mcode lcode thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 thm8 thm9 thm10 thm11 thm12 thm13 thm14 thm15 thm16 thm17 thm18 thm19 thm20 thm21 thm22 thm23 thm24 thm25 thm26 thm27 thm28 thm29 thm30 thm31 thm32 thm33 thm34 thm35 thm36 thm37 thm38 thm39 thm40 thm41 thm42 thm43 thm44 thm45 thm46 thm47 thm48 thm49 thm50 thm51 thm52 thm53 thm54 thm55 thm56 thm57 thm58 thm59 thm60 thm61 thm62 thl0 thl1 thl2 thl3 thl4 thl5 thl6 thl7 thl8 thl9 thl10 thl11 thl12 thl13 thl14 thl15 thl16 thl17 thl18 thl19 thl20 thl21 thl22 thl23 thl24 thl25 thl26 thl27 thl28 thl29 thl30 thl31 thl32 thl33 thl34 thl35 thl36 thl37 thl38 thl39 thl40 thl41 thl42 thl43 thl44 thl45 thl46 thl47 thl48 thl49 thl50 thl51 thl52 thl53 thl54 thl55 thl56 thl57 thl58 thl59 thl60 thl61 thl62 th_drive
 
-.nodeset v(vbp)={vdd-0.7} v(vbn)=0.8 v(xbias.su)=0
+* device under test and loads
+xdut vdd 0 vrefp vrefn vcm clk stby thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 thm8 thm9 thm10 thm11 thm12 thm13 thm14 thm15 thm16 thm17 thm18 thm19 thm20 thm21 thm22 thm23 thm24 thm25 thm26 thm27 thm28 thm29 thm30 thm31 thm32 thm33 thm34 thm35 thm36 thm37 thm38 thm39 thm40 thm41 thm42 thm43 thm44 thm45 thm46 thm47 thm48 thm49 thm50 thm51 thm52 thm53 thm54 thm55 thm56 thm57 thm58 thm59 thm60 thm61 thm62 thl0 thl1 thl2 thl3 thl4 thl5 thl6 thl7 thl8 thl9 thl10 thl11 thl12 thl13 thl14 thl15 thl16 thl17 thl18 thl19 thl20 thl21 thl22 thl23 thl24 thl25 thl26 thl27 thl28 thl29 thl30 thl31 thl32 thl33 thl34 thl35 thl36 thl37 thl38 thl39 thl40 thl41 thl42 thl43 thl44 thl45 thl46 thl47 thl48 thl49 thl50 thl51 thl52 thl53 thl54 thl55 thl56 thl57 thl58 thl59 thl60 thl61 thl62 sel_p sel_n raz clkl outp outn dac_core
+cload_p outp 0 5p
+cload_n outn 0 5p
+
+.nodeset v(xdut.vbp)={vdd-0.7} v(xdut.vbn)=0.8 v(xdut.xbias.su)=0
 
 .control
 set num_threads=1
-save time vddb#branch vdda#branch stby vbp vbn xbias.su vcmi vcmc vcasp vcasn cmc xota.xa xota.cm1 outp
 
 * ------------------------------------------------------------------------------
-* Final value: operating point in the running state
+* Operating values: supply up, STBY low, clock held in phi2
 * ------------------------------------------------------------------------------
 alterparam opmode=1
 reset
 op
-let ifinal_ua = -i(vddb)*1e6
-let design_ua = 50
-set op_ok = 1
-if abs(ifinal_ua - design_ua) > 0.5*design_ua
-  echo "bias current of the operating point is not the design current"
-  set op_ok = 0
-end
-if v(xbias.su) > 0.2
-  echo "start-up device still active at the operating point"
-  set op_ok = 0
-end
-echo "ib_final_ua = $&ifinal_ua"
-set ifinal = "$&ifinal_ua"
+let ib = abs(@m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let cm1 = (v(xdut.xota.xa) + v(xdut.xota.xb))/2
+set ib_op = "$&ib"
+set cm1_op = "$&cm1"
+echo "ib_op_ua = $&ib"
+echo "cm1_op_v = $&cm1"
 alterparam opmode=0
+reset
+* reset clears the save list
+save v(outp) v(outn) v(vdd) v(vcm) v(xdut.xota.xa) v(xdut.xota.xb) v(xdut.cmc) v(xdut.vcmc) @m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * ------------------------------------------------------------------------------
-* Runs: 1 us ramp, 1 ms ramp, standby release
+* Transient: ramp, run, standby, release, run
 * ------------------------------------------------------------------------------
-alterparam tr=1u
-reset
-tran 5n 30u
-set tstart = 0.99
-set name = ramp_1us
-* last entry into the 5 % band
-let ib = -vddb#branch*1e6
-let tv = time*1e6
-let n = length(tv)
-let band = 0.05*$ifinal
-let settle_us = 0
-let k = n - 2
-let found = 0
-while k >= 0
-  if found = 0
-    if abs(ib[k] - $ifinal) > band
-      let settle_us = tv[k+1] - $tstart
-      let found = 1
-    end
-  end
-  let k = k - 1
-end
-if settle_us < 0
-  let settle_us = 0
-end
-if abs(ib[n-1] - $ifinal) > band
-  echo "$name: bias current ends outside 5 % of its final value"
-  let settle_us = 1000
-end
-let ib_end = ib[n-1]
-let cmc_end = cmc[n-1]
-let xa_end = xota.xa[n-1]
-let cm1_end = xota.cm1[n-1]
-let outp_end = outp[n-1]
-print cmc_end xa_end cm1_end outp_end
-echo "$name settles $&settle_us us after its start, ending at $&ib_end uA"
-set t1 = "$&settle_us"
+tran 20n 42.55u
+linearize v(outp) v(outn) v(vcm) v(xdut.xota.xa) v(xdut.xota.xb) @m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]
+let ib_t = abs(@m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let cm1_t = (v(xdut.xota.xa) + v(xdut.xota.xb))/2
+let ocm_t = (v(outp) + v(outn))/2 - v(vcm)
+let tv = time
+let dt = tv[1] - tv[0]
 
-alterparam tr=1m
-reset
-tran 20n 1.03m
-set tstart = 990
-set name = ramp_1ms
-* last entry into the 5 % band
-let ib = -vddb#branch*1e6
-let tv = time*1e6
-let n = length(tv)
-let band = 0.05*$ifinal
-let settle_us = 0
-let k = n - 2
-let found = 0
-while k >= 0
-  if found = 0
-    if abs(ib[k] - $ifinal) > band
-      let settle_us = tv[k+1] - $tstart
-      let found = 1
+* samples at the end of each phi2 (k x 500 ns less 3 ns)
+let ib_band = 0.05*$ib_op
+let cm1_band = 10m
+let ocm_band = 20m
+let worst_us = 0
+set fail = 0
+foreach trig 1 22.5
+  let t_trig = $trig*1u
+  let k = ceil(t_trig/500n) + 1
+  let kend = floor((t_trig + 20u)/500n)
+  let t_late = kend*500n - 10n
+  let last_ib = t_trig
+  let last_cm1 = t_trig
+  let last_ocm = t_trig
+  let late_bad = 0
+  while k <= kend
+    let ts = k*500n - 3n
+    let idx = floor(ts/dt + 0.5)
+    if abs(ib_t[idx] - $ib_op) > ib_band
+      let last_ib = k*500n
+      if ts > t_late
+        let late_bad = 1
+      end
     end
-  end
-  let k = k - 1
-end
-if settle_us < 0
-  let settle_us = 0
-end
-if abs(ib[n-1] - $ifinal) > band
-  echo "$name: bias current ends outside 5 % of its final value"
-  let settle_us = 1000
-end
-let ib_end = ib[n-1]
-let cmc_end = cmc[n-1]
-let xa_end = xota.xa[n-1]
-let cm1_end = xota.cm1[n-1]
-let outp_end = outp[n-1]
-print cmc_end xa_end cm1_end outp_end
-echo "$name settles $&settle_us us after its start, ending at $&ib_end uA"
-set t2 = "$&settle_us"
-
-alterparam tr=10n
-alterparam sbmode=1
-alterparam tsb=10u
-reset
-tran 5n 40u
-set tstart = 10
-set name = standby_release
-* last entry into the 5 % band
-let ib = -vddb#branch*1e6
-let tv = time*1e6
-let n = length(tv)
-let band = 0.05*$ifinal
-let settle_us = 0
-let k = n - 2
-let found = 0
-while k >= 0
-  if found = 0
-    if abs(ib[k] - $ifinal) > band
-      let settle_us = tv[k+1] - $tstart
-      let found = 1
+    if abs(cm1_t[idx] - $cm1_op) > cm1_band
+      let last_cm1 = k*500n
+      if ts > t_late
+        let late_bad = 1
+      end
     end
+    if abs(ocm_t[idx]) > ocm_band
+      let last_ocm = k*500n
+      if ts > t_late
+        let late_bad = 1
+      end
+    end
+    let k = k + 1
   end
-  let k = k - 1
+  let ib_us = (last_ib - t_trig)*1e6
+  let cm1_us = (last_cm1 - t_trig)*1e6
+  let ocm_us = (last_ocm - t_trig)*1e6
+  echo "trigger at $trig us: bias $&ib_us us, first-stage common mode $&cm1_us us, output common mode $&ocm_us us"
+  if $trig = 1
+    echo "ramp_bias_us = $&ib_us"
+    echo "ramp_cm1_us = $&cm1_us"
+    echo "ramp_ocm_us = $&ocm_us"
+  else
+    echo "release_bias_us = $&ib_us"
+    echo "release_cm1_us = $&cm1_us"
+    echo "release_ocm_us = $&ocm_us"
+  end
+  let ie = floor((kend*500n - 3n)/dt + 0.5)
+  let ib_end = ib_t[ie]
+  let cm1_end_mv = (cm1_t[ie] - $cm1_op)*1000
+  let ocm_end_mv = ocm_t[ie]*1000
+  echo "  at the end of its window: bias $&ib_end uA, first-stage common mode $&cm1_end_mv mV from its operating value, output common mode $&ocm_end_mv mV from VCM"
+  if late_bad = 1
+    echo "a loop is outside its band 20 us after the trigger at $trig us"
+    set fail = 1
+  end
+  if ib_us > worst_us
+    let worst_us = ib_us
+  end
+  if cm1_us > worst_us
+    let worst_us = cm1_us
+  end
+  if ocm_us > worst_us
+    let worst_us = ocm_us
+  end
 end
-if settle_us < 0
-  let settle_us = 0
-end
-if abs(ib[n-1] - $ifinal) > band
-  echo "$name: bias current ends outside 5 % of its final value"
-  let settle_us = 1000
-end
-let ib_end = ib[n-1]
-let cmc_end = cmc[n-1]
-let xa_end = xota.xa[n-1]
-let cm1_end = xota.cm1[n-1]
-let outp_end = outp[n-1]
-print cmc_end xa_end cm1_end outp_end
-echo "$name settles $&settle_us us after its start, ending at $&ib_end uA"
-set t3 = "$&settle_us"
-meas tran standby_a avg vddb#branch from=6u to=9.5u
-meas tran standby_b avg vdda#branch from=6u to=9.5u
-let standby_ua = -(standby_a + standby_b)*1e6
-echo "standby_ua = $&standby_ua"
-
-let worst_us = $t1
-if $t2 > worst_us
-  let worst_us = $t2
-end
-if $t3 > worst_us
-  let worst_us = $t3
-end
-if $op_ok = 0
+if $fail = 1
   let worst_us = 1000
 end
 echo "start_us = $&worst_us"

@@ -5,9 +5,12 @@
 
 .subckt cmfb OUTP OUTN VCM VCMC CMC PH1 PH1B PH2 PH2B VDD VSS
 
-* sense capacitors, 1.5 pF each against about 0.5 pF of gate on CMC
-xcsp OUTP CMC sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-xcsn OUTN CMC sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+* sense capacitors, 0.1 pF each
+* CMC drives only the OTA's trim sinks (about 0.3 pF of gate), so small sense
+* capacitors serve, and each refresh moves CMC about two thirds of the way to
+* its target: the loop settles within a few cycles of a standby release.
+xcsp OUTP CMC sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn OUTN CMC sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * refresh capacitors, 0.25 pF each
 xcrp rtp rbp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -36,14 +39,23 @@ xs8n rbn PH2  CMC VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 xs8p rbn PH2B CMC VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * DC path for CMC
-* Five long PMOS in triode, about 10 Mohm at tt, tie CMC to VCMC at DC, so an
-* operating point or a power-up starts with the control near its target. Ten
-* times the 1 Mohm of the refresh capacitors at 2 MHz, it leaves the sensed
-* common mode within 10 %.
-xdc1 CMC  VSS dc1  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdc2 dc1  VSS dc2  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdc3 dc2  VSS dc3  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdc4 dc3  VSS dc4  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdc5 dc4  VSS VCMC VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Ten long low-threshold NMOS with their gates on VDD tie CMC to VCMC at DC,
+* so an operating point or a power-up starts with the control near its
+* target: about 5 Mohm (3 to 6 Mohm over the corners) against the refresh
+* network's 1 Mohm at 2 MHz. The long regular PMOS that did this before were
+* 2 Gohm at the control's present level, and left CMC of an operating point
+* to leakage. The tie lets the refresh network carry about 80 % of an output
+* common-mode error onto CMC, which is enough for the few millivolts by
+* which the replica behind VCMC misses.
+xdc1  CMC  VDD dc1  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc2  dc1  VDD dc2  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc3  dc2  VDD dc3  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc4  dc3  VDD dc4  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc5  dc4  VDD dc5  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc6  dc5  VDD dc6  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc7  dc6  VDD dc7  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc8  dc7  VDD dc8  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc9  dc8  VDD dc9  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdc10 dc9  VDD VCMC VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends cmfb
