@@ -199,11 +199,14 @@ cload_n OUTN 0 5p
 * VCMI after the top-plate reset, and CMC where the output common mode is VCM.
 * Each gets a 1e12 H inductor to that value: a short at DC, so the operating
 * point lands on it exactly, and above 6 Tohm from 1 Hz up, with its
-* resonance near 0.06 Hz. A resistor cannot do both here: ngspice puts
-* 1e-12 S of gmin across every junction, which beat a 1 Tohm path (the
-* summing nodes sat at 0.08 V), and 1 Gohm puts a pole at 23 Hz that reads in
-* the 1 Hz gain. The value for CMC is searched before the sweeps; CMFB's own
-* tie of about 10 Mohm to VCMC stays in the loop.
+* resonance near 0.06 Hz. A resistor cannot do both here: ngspice's gmin of
+* 1e-12 S across the junctions beat a 1 Tohm path (the summing nodes sat at
+* 0.08 V), and 1 Gohm puts a pole at 23 Hz that reads in the 1 Hz gain. The
+* value for CMC is searched before the sweeps; the CMFB's own tie of about
+* 5 Mohm to VCMC stays in the loop. The LSB sub-arrays' bridge nodes are
+* inside the block, out of the deck's reach, and rest on leakage (about
+* 0.04 V instead of VCMI); they reach the loop only through Cs, so their
+* level changes nothing but the junction capacitance of their reset switch.
 
 ldcp SUMP VCMI 1e12
 ldcn SUMN VCMI 1e12

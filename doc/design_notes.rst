@@ -84,6 +84,36 @@ found 1,033 of 5,401 between the rails: they are the middle nodes of off
 transistor stacks inside cells, which rest at any voltage. The check now
 judges the 1,058 nets between cells, the flip-flop outputs among them.
 
+1.7 Loop bench on the converter's own network
+---------------------------------------------
+
+The first loop bench closed the OTA with bare MIM capacitors and set CMC with
+a behavioural source (DR-19). ``benches/loop.sp`` now wires the blocks as
+dac_core does and includes ``spice/dac_array.spice``, so the switches, Cs,
+bridge, reference lines and junctions of all four sub-arrays are in the
+loop, with the extracted LSB sub-array unless ``--schematic`` is given. The
+clock input is held low, which leaves the generator in phi2; the operating
+point checks it. Three findings shaped the deck.
+
+* The summing nodes and CMC are set only by charge in phi2. A 1 Tohm path to
+  VCMI lost to ngspice's gmin across the junctions (the summing nodes sat at
+  0.08 V), and 1 Gohm put a pole at 23 Hz into the 1 Hz gain. Each node now
+  has a 1e12 H inductor to its settled value: a short for the operating
+  point, open from 1 Hz up.
+* CMC's settled value is where the output common mode is VCM; the deck
+  searches it with a few operating points before the sweeps. Each new
+  operating point is a new plot, so the search keeps its state in variables.
+* Without starting values each operating point took about 1,800 Newton
+  iterations (30 s) through gmin and source stepping; with the clock
+  generator's phi2 state and the analog nodes given, about 30. The whole
+  bench takes about 1 minute a corner.
+
+In a held phi2 the CMFB senses through capacitors, so the common-mode loop
+gain falls below the corner of CMC's DC tie (about 30 kHz); cm_gain_db is the
+largest value, the plateau above that corner. The common-mode phase is
+unwrapped from 1 Hz, where it may start a turn away, so both margins are read
+with the phase taken into (-360, 0] degrees.
+
 2. Circuits
 ============
 
@@ -187,6 +217,85 @@ PH2D or PH1D, not its slower complement. Each NOR now takes the complement
 PHDB through an inverter, so a phase starts only once the other's last line
 is off. The same bench then read 0.66 ns of gap there and 1.14 ns at ss,
 -20 C, 1.62 V (``signoff sim signoff/crossings.toml clkgen``, schematic).
+
+2.11 Cascode bias from replicas, and a new OTA (DR-16)
+------------------------------------------------------
+
+VCASP came from a 4 um diode that did not track the loads' source-drain
+voltage, so at ff_hot the PMOS cascodes were in triode and the loop gain was
+67 dB (2.8). The OTA was rebuilt so that every bias follows the device it
+serves:
+
+* The first stage's common-mode feedback now acts on the NMOS folding sinks
+  (gates on cm1), and the loads are current sources on VBP. The first-stage
+  outputs then rest at an N finger's gate voltage, and the second stage is an
+  NMOS common source of the same finger, so it mirrors the sinks. PMOS
+  current sources on VBP give a little more than the drivers take, and trim
+  sinks on CMC (40 % of the output current) set the output common mode.
+* Every mirror is whole fingers of one device: a P finger (lvt W 12.36 L 2,
+  the reference mirror), an N finger (W 4 L 1) and one cascode finger of each
+  polarity. L = 2 for the P finger raised the gain at ff_hot by about 4 dB
+  through the output sources.
+* VCASN and VCASP are each a diode of the cascode's own finger at its
+  current density, standing on a long triode device with its gate on the
+  line. The triode drop follows the overdrive, and the diode sees the
+  cascode's body effect, so the sinks and loads keep at least 124 mV above
+  their saturation voltage at all nine corners and crossings.
+* VCMC is a quarter of one output branch (5 P fingers, 3 driver fingers on a
+  sink-finger diode, 2 trim fingers as the diode), so CMC needs only 3 to
+  8 mV of correction.
+* Rz is 3/gm of the driver and the CMFB sense capacitors shrank to 7 um,
+  since CMC now drives only the trim sinks.
+
+On the converter's own phi2 network (1.7) the loop gain is 87.2 to 95.0 dB,
+the phase margin 79.6 to 89.0 deg, the common-mode margin 111 to 119 deg and
+the smallest saturation margin 124 mV (a load at sf_cold_low) over the nine
+corners and crossings. The static supply current of bias, OTA and clock
+generator is 0.67 mA at tt (0.83 mA before).
+
+The step bench, as it stands, reads 0.32 LSB at tt, 0.22 LSB at ss_cold and
+0.21 LSB at ff_hot on the schematic, all of it in the step up: the output is
+flat to 3 uV over the last 70 ns of phi2, and the step down reads under
+0.003 LSB. The bench's reference assumes 20 fF of bridge wiring, which the
+schematic LSB sub-array does not have (about 0.18 LSB at tt by its own
+formula), and the same bench read 0.19 and 0.28 LSB at tt for the earlier
+OTA (README, 4.6); the reworked step bench will tell.
+
+2.12 Start-up after a standby release (DR-17)
+---------------------------------------------
+
+After a release at ss_cold the first-stage outputs of the earlier OTA fell
+to 0.1 V, where its PMOS pseudo-resistors were off (2.7). In the new OTA,
+standby holds the first-stage outputs, cm1, the outputs and CMC at VSS, with
+no current since the bias is off, so both sets of sense capacitors start
+near the charge they hold in operation. The first release then drove the
+first-stage outputs to VDD, while the sinks' gates caught up through the
+capacitive divider, and the NMOS pseudo-resistors, gates on VDD, were off
+there: the outputs took 14 us to come back at ss_cold. Each side now has
+two paths, eight NMOS that conduct while the outputs are low and two PMOS
+(well on cm1) that conduct while they are high, and the release settles in
+under 7 us at every corner and crossing. The two paths together cost about
+2 dB of loop gain at ff_hot.
+
+``benches/startup.sp`` now runs dac_core with its own clock generator: a
+1 us supply ramp, 20 us, a 1 us standby and 20 us more. At each phi2 end it
+judges the reference current (5 %), the first-stage common mode (10 mV of
+its operating value) and the output common mode (20 mV of VCM, which the
+settled output misses by 4 to 9 mV). The worst loop settles 5 us after its
+trigger at ss_cold, 3 us at tt and 2.5 us at ff_hot. The bench runs
+85 cycles of dac_core, about 25 minutes a corner with five other
+simulations on the machine.
+
+2.13 CMC's DC tie at the new control level
+------------------------------------------
+
+The five long regular PMOS that tie CMC to VCMC (2.9) are about 2 Gohm at
+the new control level of 0.7 V, so the step bench started with CMC at
+0.84 V from leakage and the output common mode 0.3 V low, and took cycles to
+recover. Ten long low-threshold NMOS with their gates on VDD now make the
+tie, 3 to 6 Mohm over the corners against the refresh network's 1 Mohm, and
+the step bench's output common mode stays within 8 mV of VCM at every
+corner.
 
 3. Logic
 ========
