@@ -8,7 +8,9 @@
 * the baseline, p0 to p62, the baseline, n0 to n62 and the baseline. UNITV marks
 * the unit that the array samples in each cycle, 1 mV a step (side x 64 +
 * unit + 1). testmode_post.py writes the capture file and extracts the errors.
-* Schematic transistors, with the drawn LSB sub-array extracted.
+* Schematic transistors, with the drawn LSB sub-array extracted. One capture
+* for each of the 126 units sets its 135 cycles, which take over the
+* 15 minutes of a short bench (about 25 minutes on one thread).
 
 .include benches/fixture.spice
 

@@ -173,54 +173,75 @@ fix taken and the bench or run that covers it now.
        0.143 V against Vdsat 0.300 V), because VCASP came from a long diode
        that did not track the loads' Vsg. Loop gain 67 dB, settle 0.66 LSB.
      - high
-     - FIX16
-     - COV16
+     - VCASN and VCASP come from diodes of the cascodes' own fingers on long
+       triode devices, so they follow the devices that they bias. The first
+       stage's common-mode feedback acts on the NMOS sinks, the loads are
+       sources on VBP, and the second stage is NMOS-driven.
+     - ``loop`` at every corner and crossing, which prints the OTA's smallest
+       saturation margin (``sat_margin_mv``) and the DC loop gain; ``step``
+       at every corner and crossing.
    * - DR-17
      - After a standby release at ss_cold the first-stage outputs fell to
        0.10 V, the common-mode sense conducted only in subthreshold, and the
        output common mode was still 0.5 V high when RAZ ended. The startup
        bench judged only the bias current.
      - high
-     - FIX17
-     - COV17
+     - Standby holds the first-stage outputs, cm1, the outputs and CMC at
+       VSS. The first-stage sense has NMOS paths that conduct while the
+       outputs are low and PMOS paths while they are high.
+     - ``startup`` on dac_core with its own clock generator, judging the
+       bias current, the first-stage and the output common mode after the
+       supply ramp and a standby release; ``run`` prints the output common
+       mode's distance at ready (``ready_cm_error_mv``).
    * - DR-18
      - The step bench's array capacitance treated the bridge parasitic as if
        it went to OUT, and took it as a 20 fF constant.
      - medium
-     - FIX18
-     - COV18
+     - The array capacitance is 63 Cu plus the whole LSB sub-array's
+       weight, measured on a second instance of the simulated block, so it
+       holds for the extracted netlist.
+     - ``step`` at every corner on the extracted LSB sub-array.
    * - DR-19
      - The loop bench closed the OTA with bare MIM capacitors, leaving out
        about 1.2 pF a side of lines and junctions and the top-plate switch;
        a behavioural source set CMC.
      - medium
-     - FIX19
-     - COV19
+     - The loop bench wires clkgen, bias, OTA, CMFB, Cf and the four
+       sub-arrays as dac_core does, with the clock held in phi2 and Tian
+       probes at the OTA outputs.
+     - ``loop`` at every corner and crossing.
    * - DR-20
      - The power bench averaged cycles 4 and 5, while RAZ is high until about
        cycle 51, so its figure was the reset state.
      - medium
-     - FIX20
-     - COV20
+     - The run bench prints the analog supply power averaged over its
+       conversion cycles (``conversion_power_mw``) beside the power bench's
+       figure.
+     - ``run`` and ``power``.
    * - DR-21
      - The testmode bench injected tt capacitor values at every corner:
        -13.1 % at ss_cold and +17.2 % at ff_hot instead of 0.5 %.
      - medium
-     - FIX21
-     - COV21
+     - Each injected unit is scaled by 1.005 or 0.995 from its own value
+       in the simulated netlist. The PWL lines are pulse-source counters.
+     - ``testmode`` at tt in CI, and once at ss_cold and ff_hot
+       (``doc/crossings.rst``).
    * - DR-22
      - The DCT benches started the summing nodes at 0.4 V against a VCMI of
        0.311 V (ss_cold) to 0.514 V (ff_hot), and the step bench changed its
        code 50 ns into the measured phi2.
      - medium
-     - FIX22
-     - COV22
+     - The summing nodes are tied to VCMI in the operating point and
+       released at 2 ns, and the deck's codes pass a latch clocked by
+       CLKL.
+     - ``step``, ``inl`` and ``offset``.
    * - DR-23
      - CI took 63 minutes against the 60 allowed; the standard-cell benches
        held 7 to 8 GB each and started last.
      - medium
-     - FIX23
-     - COV23
+     - KLU in every DAC bench, the longest benches listed first, shorter
+       offset runs and a job count from the available memory.
+     - The CI time and each bench's time in the README.
    * - DR-24
      - Cs was sized for a 20 fF bridge parasitic, and a dummy unit with its
        top plate on the bridge node would add about 53 fF.
