@@ -7,7 +7,7 @@
 * dct_post.py extrapolates each code's settled output from its last three
 * phi2 ends and removes end-point gain and offset. Schematic
 * transistors, with the drawn LSB sub-array extracted. Its 86 cycles take
-* over the 15 minutes of a short bench (about 20 minutes on one thread),
+* over the 15 minutes of a short bench on one thread,
 * since each of the 17 codes needs its own five-cycle hold.
 
 .include benches/fixture.spice

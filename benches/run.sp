@@ -11,7 +11,7 @@
 * TH lines are checked against phi1: none may move while it is high.
 * Schematic transistors, with the drawn LSB sub-array extracted. The 48 RAZ
 * cycles that the logic imposes set its 95 cycles, which take over the
-* 15 minutes of a short bench (about 18 minutes on one thread).
+* 15 minutes of a short bench on one thread.
 
 .include spice/msb_array.spice
 .include spice/dac_core.spice

@@ -10,7 +10,7 @@
 * unit + 1). testmode_post.py writes the capture file and extracts the errors.
 * Schematic transistors, with the drawn LSB sub-array extracted. One capture
 * for each of the 126 units sets its 135 cycles, which take over the
-* 15 minutes of a short bench (about 25 minutes on one thread).
+* 15 minutes of a short bench on one thread.
 
 .include benches/fixture.spice
 
