@@ -15,8 +15,8 @@ start-up of every self-biased loop of dac_core after a supply ramp and a standby
 *   bias current, the reference mirror xbias.xmp3     within 5 % of its value
 *   first-stage common mode (xa + xb)/2 of the OTA     within 10 mV of its value
 *   output common mode (OUTP + OUTN)/2                 within 20 mV of VCM
-* A loop's time is the end of the first phi2 after its last sample outside
-* its band, less the trigger. Each window runs 20 us past its trigger, and a
+* A loop's time is the end of the last phi2 at which it was outside its band,
+* less the trigger (0 if it never was). Each window runs 20 us past its trigger, and a
 * loop still outside its band at the last phi2 end of a window sets
 * start_us = 1000. start_us is the worst of the six times. The settled output
 * common mode misses VCM by up to 9 mV (the replica behind VCMC), hence its

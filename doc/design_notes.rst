@@ -273,16 +273,17 @@ first-stage outputs to VDD, while the sinks' gates caught up through the
 capacitive divider, and the NMOS pseudo-resistors, gates on VDD, were off
 there: the outputs took 14 us to come back at ss_cold. Each side now has
 two paths, eight NMOS that conduct while the outputs are low and two PMOS
-(well on cm1) that conduct while they are high, and the release settles in
-under 7 us at every corner and crossing. The two paths together cost about
-2 dB of loop gain at ff_hot.
+(well on cm1) that conduct while they are high, and every loop settles
+within 5 us of a release at every corner and crossing. The two paths
+together cost about 2 dB of loop gain at ff_hot.
 
 ``benches/startup.sp`` now runs dac_core with its own clock generator: a
 1 us supply ramp, 20 us, a 1 us standby and 20 us more. At each phi2 end it
 judges the reference current (5 %), the first-stage common mode (10 mV of
 its operating value) and the output common mode (20 mV of VCM, which the
 settled output misses by 4 to 9 mV). The worst loop settles 5 us after its
-trigger at ss_cold, 3 us at tt and 2.5 us at ff_hot. The bench runs
+trigger at ss_cold, 3 us at tt and 2.5 us at ff_hot, and 2.5 to 4.5 us at the
+six crossings, the output common mode last each time. The bench runs
 85 cycles of dac_core, about 25 minutes a corner with five other
 simulations on the machine.
 
