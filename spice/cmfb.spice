@@ -7,7 +7,7 @@
 
 * sense capacitors, 0.1 pF each
 * CMC drives only the OTA's trim sinks (about 0.3 pF of gate), so small sense
-* capacitors serve, and each refresh moves CMC about two thirds of the way to
+* capacitors serve, and each refresh moves CMC about half of the way to
 * its target: the loop settles within a few cycles of a standby release.
 xcsp OUTP CMC sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn OUTN CMC sky130_fd_pr__cap_mim_m3_1 w=7 l=7
