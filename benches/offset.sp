@@ -29,10 +29,6 @@ vraz  raz   0 0
 xstart xdut.sump xdut.sumn xdut.vcmi sum_start
 .ic v(outp)={vcm} v(outn)={vcm}
 
-* The extracted LSB sub-array's coupling capacitors made the default solver
-* twice as slow as KLU.
-.options klu
-
 .control
 set num_threads=1
 save v(outp) v(outn) v(codev)

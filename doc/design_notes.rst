@@ -49,7 +49,10 @@ default. The extracted LSB sub-array brings about 3,300 coupling capacitors
 an instance, and a cycle grew to about 19 s on a loaded machine. KLU now
 halves it: the step bench at tt took 1.6 minutes against 3.0 on the default
 solver, with settle within 0.001 LSB of it (``signoff sim`` of both decks on
-the extracted sub-array). The DAC benches use KLU.
+the extracted sub-array). The DAC benches use KLU, except the offset bench:
+with mismatch on, one offset sample at tt took 2.1 minutes of CPU time on the
+default solver and over 4.5 minutes on KLU, which set a first CI run back by
+far.
 
 1.3 Trapezoidal ringing at the phase ends
 -----------------------------------------
@@ -291,13 +294,12 @@ the smallest saturation margin 124 mV (a load at sf_cold_low) over the nine
 corners and crossings. The static supply current of bias, OTA and clock
 generator is 0.67 mA at tt (0.83 mA before).
 
-The step bench, as it stands, reads 0.32 LSB at tt, 0.22 LSB at ss_cold and
-0.21 LSB at ff_hot on the schematic, all of it in the step up: the output is
-flat to 3 uV over the last 70 ns of phi2, and the step down reads under
-0.003 LSB. The bench's reference assumes 20 fF of bridge wiring, which the
-schematic LSB sub-array does not have (about 0.18 LSB at tt by its own
-formula), and the same bench read 0.19 and 0.28 LSB at tt for the earlier
-OTA (README, 4.6); the reworked step bench will tell.
+The step bench of the time, with its 20 fF bridge constant, read 0.32 LSB at
+tt, 0.22 LSB at ss_cold and 0.21 LSB at ff_hot on the schematic. The reworked
+bench (4.7), run with ``--schematic``, reads 0.199 LSB at tt, 0.279 LSB at
+ss_cold and 0.012 LSB at ff_hot. All of it is in the step up, and the step
+down stays within 0.011 LSB at every corner and crossing, so the remainder
+is a fixed error of the charge-sharing value rather than slow settling.
 
 2.12 Start-up after a standby release (DR-17)
 ---------------------------------------------
@@ -462,9 +464,9 @@ corner.
 4.6 Step bench on the extracted block
 -------------------------------------
 
-*Open.* The step bench reads Cs by its schematic instance
+The step bench read Cs by its schematic instance
 (``@c.xdut.xlsbp.xcs.c1``), which the extracted netlist renumbers, and
-assumes 20 fF of bridge wiring. On the extracted block it stops with
+assumed 20 fF of bridge wiring. On the extracted block it stopped with
 "no such device". A copy of the bench that reads the extracted Cs (run
 outside the project) gave 0.41 LSB at tt against 0.28 LSB on the schematic,
 with its charge-sharing reference still built on 20 fF.
@@ -503,4 +505,7 @@ name from the schematic blocks.
      - 1.0019
      - 0.79
 
-The ff_hot figure misses the 0.5 LSB row for the OTA's gain there (2.8).
+These runs used the earlier OTA, whose gain at ff_hot (2.8) made that
+figure miss the 0.5 LSB row. With the rebuilt OTA (2.11) the step runs of a
+``.ci/run`` at commit 8f1b63e read 0.200 LSB at tt, 0.283 LSB at ss_cold and
+0.015 LSB at ff_hot.
