@@ -71,10 +71,6 @@ cload_n outn 0 5p
 
 .nodeset v(xdut.vbp)={vdd-0.7} v(xdut.vbn)=0.8 v(xdut.xbias.su)=0
 
-* The extracted LSB sub-array's coupling capacitors made the default solver
-* twice as slow as KLU.
-.options klu
-
 .control
 set num_threads=1
 

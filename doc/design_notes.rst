@@ -49,10 +49,11 @@ default. The extracted LSB sub-array brings about 3,300 coupling capacitors
 an instance, and a cycle grew to about 19 s on a loaded machine. KLU now
 halves it: the step bench at tt took 1.6 minutes against 3.0 on the default
 solver, with settle within 0.001 LSB of it (``signoff sim`` of both decks on
-the extracted sub-array). The DAC benches use KLU, except the offset bench:
-with mismatch on, one offset sample at tt took 2.1 minutes of CPU time on the
+the extracted sub-array). The DAC benches use KLU, except two. With
+mismatch on, one offset sample at tt took 2.1 minutes of CPU time on the
 default solver and over 4.5 minutes on KLU, which set a first CI run back by
-far.
+far. The start-up bench stopped on KLU with a time step too small during the
+supply ramp at tt. Both stay on the default solver.
 
 1.3 Trapezoidal ringing at the phase ends
 -----------------------------------------
