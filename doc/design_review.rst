@@ -239,10 +239,10 @@ fix taken and the bench or run that covers it now.
      - CI took 63 minutes against the 60 allowed; the standard-cell benches
        held 7 to 8 GB each and started last.
      - medium
-     - KLU in the DAC benches but the offset bench, shorter offset runs
-       and a job count from the available memory. signoff starts its runs
-       in the order of the specification's rows, so listing the longest
-       benches first does not move them; CI time is still open.
+     - KLU in the DAC benches but the offset and start-up benches, shorter
+       offset runs and a job count from the available memory. signoff
+       starts its runs in the order of the specification's rows, so listing
+       the longest benches first does not move them. CI time is still open.
      - The CI time and each bench's time in the README.
    * - DR-24
      - Cs was sized for a 20 fF bridge parasitic, and a dummy unit with its
