@@ -42,42 +42,58 @@ clocked by CLKL, which rises with phi2.
 
 ## Results
 
-The table gives each row of the specification with its figure at each
-corner. Every figure comes from the schematic transistors (no block is drawn
-yet) in one run of `.ci/run`, that is `signoff run signoff/dac.toml`, on a
-clean clone of commit 7594c0c. The commits after it changed documents, a
-project row of `signoff/pending`, one variable name in
-`benches/testmode_post.py` (its post step was run again on that run's files
-and printed the same figure) and a message of `.ci/run`. Rows that the
-specification holds at the typical corner alone have no other figure.
+The DAC benches simulate schematic transistors with the drawn LSB sub-array
+extracted from its layout. The specification holds settling and INL on
+extracted transistors, so both are also given on the schematic alone
+(`signoff sim signoff/dac.toml BENCH --corner C --schematic` at commit
+8f1b63e). The extracted figures of those two rows come from a `.ci/run` on a
+clean clone of 8f1b63e, which was stopped after its step and INL runs when its
+offset runs proved four times slower than planned (design notes, 1.2).
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Settling after a full-scale step (0.5 LSB) | 0.19 LSB | 0.06 LSB | **0.66 LSB**, pending | step |
-| INL at 17 codes, DWA off (1.5 LSB) | 0.33 LSB | 0.05 LSB | 0.10 LSB | inl |
-| Offset at mid-code, 30 samples, mean and 3 sigma (15 mV) | -0.17 +- 6.17 mV | -0.23 +- 6.53 mV | -0.25 +- 5.96 mV | offset |
-| Power at 2 MS/s, DWA on (4 mW) | 1.54 mW | | | power |
-| Standby current, clock stopped, 27 C (2 uA) | 0.022 uA | | | standby |
-| Test-mode recovery of 8 injected errors (0.1 % of a unit) | 0.005 % | | | testmode |
-| Whole DAC from power-up, logic acting (8 LSB) | 0.11 LSB | 0.27 LSB | 1.69 LSB | run |
-| Differential loop phase margin (60 deg) | 73.5 deg | 80.6 deg | 67.4 deg | loop |
-| Common-mode loop phase margin (45 deg) | 135.2 deg | 135.4 deg | 134.6 deg | loop |
-| Bias start-up (20 us) | 3.0 us | 3.0 us | 3.0 us | startup |
-| Model INL with DWA, model agreement | not built | | | pending |
+| Settling after a full-scale step (0.5 LSB), LSB sub-array extracted | 0.200 LSB | 0.283 LSB | 0.015 LSB | step |
+| Settling, schematic | 0.199 LSB | 0.279 LSB | 0.012 LSB | step |
+| INL at 17 codes, DWA off (1.5 LSB), LSB sub-array extracted | 0.108 LSB | 0.148 LSB | 0.243 LSB | inl |
+| INL, schematic | 0.524 LSB | 0.521 LSB | 0.512 LSB | inl |
 
-The specification holds settling and INL on extracted transistors; no block
-is drawn yet, so both are schematic figures here. The loop bench closes the
-OTA with MIM capacitors equal to the array and Cf rather than with the
-arrays' own switches. Other figures of the same runs: loop gain 82.9 dB at
-tt and 67.3 dB at ff_hot, unity-gain frequency 14.8 to 21.6 MHz; output
-common mode 13 mV (tt) to 35 mV (ff_hot) from VCM at the start of the step
-bench. Power splits into 1.52 mW for the analog core, 0.023 mW for the logic
-and 0.001 mW drawn from the references.
+Cs is sized for the extracted bridge parasitic of about 62 fF, which the
+schematic sub-array lacks, so the schematic INL is the larger of the two.
+
+The other rows were run one bench at one corner on the rebuilt OTA and have
+not yet been run together in CI:
+
+| Row (limit) | Figure | Run |
+|---|---|---|
+| Loop phase margin (60 deg), CM margin (45 deg) | 79.6 to 89.0 deg, 111 to 119 deg | `loop` at tt, ss_cold, ff_hot and the six crossings, commit 386a2b7 |
+| DC loop gain (80 dB budget), OTA saturation margin | 87.2 to 95.0 dB, at least 124 mV | the same runs |
+| Start-up of bias, first-stage and output common mode (20 us) | 3.0, 5.0, 2.5 us | `startup` at tt, ss_cold, ff_hot, commit 386a2b7 |
+| Whole DAC from power-up, logic acting (8 LSB) | 0.12 LSB at ss_cold | the run bench's deck at commit 386a2b7, run by ngspice without a time limit |
+| Test-mode recovery (0.1 % of a unit) | 2.15 % at ss_cold, 0.0032 % at ff_hot | `testmode`, commit 6463af9 (`doc/crossings.rst`) |
+| Test-mode recovery with mismatch, 3 seeds (0.1 %) | 0.0019 % worst | `make testmode-mismatch`, commit 4f0f4c1 |
+| Offset at mid-code (15 mV) | -1.85 and +2.13 mV, 2 samples at tt | `offset`, commit 8f1b63e without KLU |
+
+Power and standby current were last measured on the earlier OTA (1.56 mW and
+0.023 uA at tt), and the testmode row at tt too (0.0055 %).
+
+The drawn LSB sub-array has its own sign-off, `signoff run
+signoff/lsb_array.toml`, which passed in the same `.ci/run`: zero DRC errors
+in the kit's KLayout deck and Magic's rules, an LVS match, capacitance
+extraction, and its segment row (the full sub-array's weight against 63/64 of
+an MSB unit, in LSB of the DAC) within 0.1 LSB at every corner against the
+0.5 LSB allowed.
+
+![LSB sub-array layout](doc/lsb_array.png)
 
 Rows that are not met at every corner, and parts not built yet, are listed in
 `signoff/pending`, which CI prints. The output is valid 16 cycles after RAZ
 ends and 16 cycles after a new code reaches the array; an average of
 samples starts then, because each sample moves the output only half way.
+
+The short benches were also run at six crossings of the specification's
+ranges, and the testmode bench at ss_cold and ff_hot and with mismatch on;
+`doc/crossings.rst` gives those runs. Test mode misses at ss_cold (2.15 % of
+a unit), which is listed in `signoff/pending`.
 
 Test-mode captures are read by `python3 -m kabdwa.testmode CAPTURE`. In a
 noiseless simulation one capture a unit recovers its error; on silicon the
@@ -96,17 +112,25 @@ from power-up at the typical corner; the second runs the tests that CI runs.
     make setup run
     make setup test
 
-`make setup` installs the Python packages (pytest and NumPy from PyPI).
-`make all` builds the logic's co-simulation view and its standard-cell
-netlist; `make tables sizes` and `make switch-sizes` print the device sizes
-from gm/ID and switch tables.
+`make setup` installs the Python packages (pytest, NumPy and gdstk from
+PyPI). `make all` builds the logic's co-simulation view, its standard-cell
+netlist and the LSB sub-array's GDS in `build/layout/`;
+`make layout-picture` renders `doc/lsb_array.png` from it. `make tables
+sizes` and `make switch-sizes` print the device sizes from gm/ID and switch
+tables.
+
+Two targets run benches outside CI: `make crossings` runs the short benches
+at the crossing corners of `signoff/crossings.toml`, and
+`make testmode-mismatch` runs the testmode bench at tt with mismatch on for
+three seeds (`MISMATCH_JOBS=3` runs them side by side).
 
 ## Sign-off
 
 The project needs the `signoff` command (`signoff help`). CI runs
-`signoff run signoff/dac.toml` whole, at the typical, slow and fast corners,
-with a 30-sample mismatch run for the offset row. Only `SIGNOFF PASS`, the
-last line of a run, is signed off; `SIGNOFF OPEN` means that everything that
+`signoff run signoff/lsb_array.toml` and then `signoff run
+signoff/dac.toml` whole, at the typical, slow and fast corners, with a
+30-sample mismatch run for the offset row. Only `SIGNOFF PASS`, the last
+line of a run, is signed off; `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`.
 
 `signoff/dac.limits.toml` is a copy of the locked limits and is changed only
@@ -117,34 +141,40 @@ at a review of the specification.
 | Folder | Content |
 |---|---|
 | `spice/` | One hand-written SPICE subcircuit a block |
+| `layout/` | gdstk script of the LSB sub-array and its picture renderer |
 | `rtl/` | SystemVerilog logic: `dac_logic`, `dwa_encoder` |
 | `benches/` | ngspice benches of the signoff rows and their post-processing |
 | `kabdwa/` | Python: test-mode capture reading and extraction, linearity |
 | `tools/` | gm/ID and switch tables, sizing scripts, logic build scripts |
-| `tests/` | pytest tests, the Icarus testbench and smoke decks; `tests/cases/` holds generated captures |
-| `signoff/` | Sign-off configuration, locked limits and the pending list |
-| `doc/` | Design review and design notes |
+| `mk/` | Make rules of the logic, layout, switches and test mode |
+| `tests/` | pytest tests, the Icarus testbench, smoke decks and planted faults; `tests/cases/` holds generated captures |
+| `signoff/` | Sign-off configurations, locked limits and the pending list |
+| `doc/` | Design review, design notes, crossing runs and the layout picture |
 
 ## Run times
 
-One 500 ns cycle of dac_core takes about 5 s on one thread at tt with the
-benches' 20 ns maximum step, and ngspice needs about 20 s to read the kit's
-models and the netlist; every bench was sized from these. The times below
-are from the same `.ci/run`, with six runs sharing the machine's 8 cores.
+The DAC benches use ngspice's KLU solver, which about halves their time with
+the extracted LSB sub-array, except the offset and start-up benches, where it
+was slower or failed. The table gives wall times at one corner on one thread,
+each measured with other simulations sharing the machine, so they are upper
+figures.
 
-| Bench | Run time a corner | Runs |
-|---|---|---|
-| step | 1 min | 3 corners |
-| inl | 18 min | 3 corners |
-| offset | 1.1 min a sample | 30 samples at 3 corners |
-| run | 17 min | 3 corners |
-| testmode | 26 min | tt |
-| power | 38 min | tt |
-| standby | 31 min | tt |
-| loop, startup | under 1.5 min | 3 corners |
+| Bench | Run time a corner | Runs in CI | Measured in |
+|---|---|---|---|
+| step | 1 to 2 min | 3 corners | `.ci/run` at 8f1b63e |
+| inl | 18 min | 3 corners | `.ci/run` at 8f1b63e |
+| offset | 2 to 4 min a sample | 30 samples at 3 corners | `signoff sim`, 2 samples |
+| run | 18 min | 3 corners | `signoff sim`, KLU, tt |
+| testmode | 56 min at a load of 15 | tt | `signoff sim`, ss_cold and ff_hot |
+| power | 9 min | tt | `signoff sim`, KLU, tt |
+| standby | 8 min | tt | `signoff sim`, KLU, tt |
+| startup | 22 to 24 min | 3 corners | `signoff sim`, default solver |
+| loop, clkgen | under 6 min | 3 corners | `signoff sim` |
 
-The whole `.ci/run` took 63 minutes, over the 30 minutes aimed at and the
-60 minutes allowed. The power and standby benches load the logic as 1,187
-standard cells, which take about 8 GB each in ngspice, so CI runs at most six
-simulations at once; a machine with two cores would need about three hours.
-This is listed in `signoff/pending`.
+CI sets its job count from the available memory, since the power and
+standby benches hold about 8 GB each for the logic's 1,187 standard cells
+(5 jobs on a 24 GB machine). signoff starts its runs in the order of the
+specification's rows, so the 90 offset runs come before the testmode, run
+and start-up benches, which then set the total. The last whole `.ci/run`
+took 88 minutes before the changes above; CI time is listed in
+`signoff/pending`.
