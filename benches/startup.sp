@@ -6,27 +6,28 @@ start-up of every self-biased loop of dac_core after a supply ramp and a standby
 * between its blocks, in a fixture built as benches/fixture.spice but with a
 * supply that ramps: supply, references, SEL and RAZ rise from 0 in 1 us; the
 * clock runs from time zero at 2 MS/s; code 0; RAZ high throughout (the
-* logic's reset state). STBY rises at 21.5 us, is held 1 us and falls at
-* 22.5 us.
+* logic's reset state). STBY rises at 11.5 us, is held 1 us and falls at
+* 12.5 us.
 *
 * Triggers: the end of the supply ramp (1 us) and the standby release
-* (22.5 us). Three loops are judged at the end of every phi2 against their
+* (12.5 us). Three loops are judged at the end of every phi2 against their
 * values at the operating point (supply up, STBY low, clock held in phi2):
 *   bias current, the reference mirror xbias.xmp3     within 5 % of its value
 *   first-stage common mode (xa + xb)/2 of the OTA     within 10 mV of its value
 *   output common mode (OUTP + OUTN)/2                 within 20 mV of VCM
 * A loop's time is the end of the last phi2 at which it was outside its band,
-* less the trigger (0 if it never was). Each window runs 20 us past its trigger, and a
-* loop still outside its band at the last phi2 end of a window sets
-* start_us = 1000. start_us is the worst of the six times. The settled output
-* common mode misses VCM by up to 9 mV (the replica behind VCMC), hence its
-* wider band. Schematic transistors but the drawn LSB sub-array.
+* less the trigger (0 if it never was). Each window runs 10 us past its
+* trigger, the plan's start-up budget and half the row's 20 us limit; a loop
+* outside its band at any phi2 end of the last 2 us of a window sets
+* start_us = 1000, so a loop still moving when its window closes fails
+* rather than passing unseen. start_us is the worst of the six times. The
+* settled output common mode misses VCM by up to 9 mV (the replica behind
+* VCMC), hence its wider band. Schematic transistors but the drawn LSB
+* sub-array.
 *
-* Run time: 42.5 us of dac_core is 85 cycles at 5 to 20 s a cycle on one
-* thread, depending on the corner and the machine's load (about 25 minutes
-* at tt with five other simulations running), so the bench's entry allows
-* 45 minutes. Two 20 us windows are what the row asks for, and the 1 us
-* ramp and 1 us standby are as short as the loops allow.
+* Run time: 22.5 us of dac_core is 45 cycles, 7 to 8 minutes a corner on one
+* thread with KLU and four other runs on the machine. The 1 us ramp and 1 us
+* standby are as short as the loops allow.
 
 .include spice/msb_array.spice
 .include spice/dac_core.spice
@@ -54,7 +55,7 @@ vclk clk_src 0 pulse(0 {vdd} 0 2n 2n 248n 500n)
 rclk clk_src clk 50
 
 * controls
-vstby stby  0 pwl(0 0 21.5u 0 21.502u {vdd} 22.5u {vdd} 22.502u 0)
+vstby stby  0 pwl(0 0 11.5u 0 11.502u {vdd} 12.5u {vdd} 12.502u 0)
 vselp sel_p 0 pwl(0 {v0} 1u {vdd})
 vseln sel_n 0 pwl(0 {v0} 1u {vdd})
 vraz  raz   0 pwl(0 {v0} 1u {vdd})
@@ -70,6 +71,8 @@ cload_p outp 0 5p
 cload_n outn 0 5p
 
 .nodeset v(xdut.vbp)={vdd-0.7} v(xdut.vbn)=0.8 v(xdut.xbias.su)=0
+
+.options klu
 
 .control
 set num_threads=1
@@ -94,7 +97,7 @@ save v(outp) v(outn) v(vdd) v(vcm) v(xdut.xota.xa) v(xdut.xota.xb) v(xdut.cmc) v
 * ------------------------------------------------------------------------------
 * Transient: ramp, run, standby, release, run
 * ------------------------------------------------------------------------------
-tran 20n 42.55u
+tran 20n 22.55u
 linearize v(outp) v(outn) v(vcm) v(xdut.xota.xa) v(xdut.xota.xb) @m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id]
 let ib_t = abs(@m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 let cm1_t = (v(xdut.xota.xa) + v(xdut.xota.xb))/2
@@ -108,11 +111,11 @@ let cm1_band = 10m
 let ocm_band = 20m
 let worst_us = 0
 set fail = 0
-foreach trig 1 22.5
+foreach trig 1 12.5
   let t_trig = $trig*1u
   let k = ceil(t_trig/500n) + 1
-  let kend = floor((t_trig + 20u)/500n)
-  let t_late = kend*500n - 10n
+  let kend = floor((t_trig + 10u)/500n)
+  let t_late = kend*500n - 2u
   let last_ib = t_trig
   let last_cm1 = t_trig
   let last_ocm = t_trig
@@ -159,7 +162,7 @@ foreach trig 1 22.5
   let ocm_end_mv = ocm_t[ie]*1000
   echo "  at the end of its window: bias $&ib_end uA, first-stage common mode $&cm1_end_mv mV from its operating value, output common mode $&ocm_end_mv mV from VCM"
   if late_bad = 1
-    echo "a loop is outside its band 20 us after the trigger at $trig us"
+    echo "a loop is outside its band in the last 2 us of the window after the trigger at $trig us"
     set fail = 1
   end
   if ib_us > worst_us
