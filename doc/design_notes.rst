@@ -49,11 +49,22 @@ default. The extracted LSB sub-array brings about 3,300 coupling capacitors
 an instance, and a cycle grew to about 19 s on a loaded machine. KLU now
 halves it: the step bench at tt took 1.6 minutes against 3.0 on the default
 solver, with settle within 0.001 LSB of it (``signoff sim`` of both decks on
-the extracted sub-array). The DAC benches use KLU, except two. With
-mismatch on, one offset sample at tt took 2.1 minutes of CPU time on the
-default solver and over 4.5 minutes on KLU, which set a first CI run back by
-far. The start-up bench stopped on KLU with a time step too small during the
-supply ramp at tt. Both stay on the default solver.
+the extracted sub-array).
+
+Two benches first ran worse on KLU. One offset sample at tt took over 4.5
+minutes of CPU time against 2.1 on the default solver, which set a first CI
+run back by far, and the start-up bench stopped with a time step too small
+during the supply ramp. The cause was in the bench, not the circuit: both
+decks fed their thermometer-line sources (benches/th_drive.spice) straight
+from a voltage source, and there KLU took 20 Newton iterations a time point
+against about 5 (``rusage all`` on a 300 ns offset run: 7,957 iterations for
+298 points). The step and inl decks, whose codes pass through the code
+latch's capacitors, never showed it. The line sources now read the codes
+through 1 kohm and 1 pF. On KLU an offset sample then took 56 s against 84 s
+on the default solver, with the same 641 time points and the same offset to
+0.1 uV, and the start-up bench 7.1 minutes at tt against 11.9, with the same
+times (``signoff sim``, 2 samples and tt, on a machine with four other
+runs). Every DAC bench now uses KLU.
 
 1.3 Trapezoidal ringing at the phase ends
 -----------------------------------------
@@ -319,14 +330,20 @@ within 5 us of a release at every corner and crossing. The two paths
 together cost about 2 dB of loop gain at ff_hot.
 
 ``benches/startup.sp`` now runs dac_core with its own clock generator: a
-1 us supply ramp, 20 us, a 1 us standby and 20 us more. At each phi2 end it
+1 us supply ramp, 10 us, a 1 us standby and 10 us more. At each phi2 end it
 judges the reference current (5 %), the first-stage common mode (10 mV of
 its operating value) and the output common mode (20 mV of VCM, which the
 settled output misses by 4 to 9 mV). The worst loop settles 5 us after its
 trigger at ss_cold, 3 us at tt and 2.5 us at ff_hot, and 2.5 to 4.5 us at the
-six crossings, the output common mode last each time. The bench runs
-85 cycles of dac_core, about 25 minutes a corner with five other
-simulations on the machine.
+six crossings, the output common mode last each time. The bench first ran
+two 20 us windows, 85 cycles of dac_core and about 25 minutes a corner with
+five other simulations on the machine. Each window now ends 10 us after its
+trigger, the plan's start-up budget and half the row's limit, and a loop
+outside its band at any phi2 end of a window's last 2 us fails the run, so a
+loop still moving when the window closes cannot pass. The 45 cycles read the
+same times at the three corners (``signoff sim`` at each corner on the
+default solver, 12 to 13 minutes with five other runs on the machine, and
+on KLU once its code lines were mended (1.2), 7.1 to 7.7 minutes).
 
 2.13 CMC's DC tie at the new control level
 ------------------------------------------
@@ -338,6 +355,30 @@ recover. Ten long low-threshold NMOS with their gates on VDD now make the
 tie, 3 to 6 Mohm over the corners against the refresh network's 1 Mohm, and
 the step bench's output common mode stays within 8 mV of VCM at every
 corner.
+
+2.14 Test-mode memory at the slow corner
+----------------------------------------
+
+The test mode read 2.15 % of a unit at ss_cold against 0.1 % (crossings,
+section 3). Each capture kept 2.15 % of the one before: p0, read after the
+baseline, was 2.15 % low, and the baseline after p62 read 2.15 % of a unit.
+The bench's first-stage and summing-node waveforms showed where: in phi1 the
+output difference fell with a time constant of about 90 ns and 4.4 % of it
+was left when RAZ ended, while the summing nodes were equal within 2 uV.
+As the outputs come together, the Miller capacitors drive a current into the
+join of the first-stage outputs, and the 1 um NMOS of the join (an estimated
+7 kohm there, from that current and the difference it left) kept a
+difference of about 0.37 of the output's across the join, which the
+output stage turned into a drive that held the outputs apart.
+
+A copy of the offset deck changed to code 16 with RAZ on from cycle 3, run
+for this note and not kept, measured what was left of the output at the end
+of phi1 at ss_cold (``signoff sim --samples 0``, schematic with the
+extracted LSB sub-array): 4.8 % with the
+circuit as it was, 0.039 % with an output transmission gate four times
+wider, 0.0075 % with the join's NMOS 8 um wide, and 0.0003 % with both.
+The join's NMOS is now 8 um; its channel charge goes equally to both
+first-stage outputs when RAZ ends, so it moves only their common mode.
 
 3. Logic
 ========

@@ -134,10 +134,14 @@ xsbm CMC  STBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0
 * together; otherwise it kept 40 % of the last output across them. They rest
 * near 0.7 V, where a PMOS alone is 15 to 100 kohm and would take up to
 * 0.5 us to clear the Miller capacitors, so an NMOS on the inverted RZB joins
-* them too.
+* them too. While the outputs come together, the Miller capacitors drive a
+* current into the join, and the difference that it leaves across the join
+* drives the outputs apart again through the output stage: at ss, -20 C,
+* 1.62 V a 1 um NMOS left 4.8 % of the output at the end of phi1. The 8 um
+* NMOS leaves under 0.01 %.
 xrzi_n rz RZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrzi_p rz RZB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xraz  xa RZB xb VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrazn xa rz  xb VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrazn xa rz  xb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends ota
