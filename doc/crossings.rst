@@ -56,14 +56,11 @@ typical where the table gives no res or cap.
 2. Results at the crossings
 ===========================
 
-Each bench was run alone at each corner with
-``signoff sim signoff/crossings.toml BENCH --corner NAME``. Every figure is
-from the schematic transistors with the drawn LSB sub-array extracted. The
-step, loop and clock-generator runs were made at commit 32984fe. The
-start-up runs were made at commit 386a2b7, whose circuits and start-up deck
-are those of 32984fe except for the KLU solver option, which 32984fe adds.
-The table gives the figures that rows judge, with their limits in the
-heading.
+``make crossings`` ran ``signoff run signoff/crossings.toml`` at commit
+b4d7627; it ended SIGNOFF PASS in 9.5 minutes, with one testmode run beside
+it. Every figure is from the schematic transistors with the drawn LSB
+sub-array extracted. The table gives the figures that rows judge, with their
+limits in the heading.
 
 .. list-table::
    :header-rows: 1
@@ -75,41 +72,45 @@ heading.
      - Start-up (20 us)
      - Non-overlap (0.1 ns)
    * - slow_cold
-     - 0.277 LSB
-     - 85.6 deg
+     - 0.278 LSB
+     - 85.5 deg
      - 113.0 deg
      - 4.5 us
      - 0.80 ns
    * - fast_hot_low
      - 0.113 LSB
-     - 82.0 deg
+     - 81.9 deg
      - 115.1 deg
      - 3.5 us
      - 0.42 ns
    * - slow_cold_rc_low
-     - 0.257 LSB
-     - 81.6 deg
+     - 0.258 LSB
+     - 81.5 deg
      - 111.4 deg
      - 4.5 us
      - 0.78 ns
    * - fast_hot_rc_high
-     - 0.015 LSB
+     - 0.014 LSB
      - 86.2 deg
      - 119.3 deg
      - 2.5 us
      - 0.24 ns
    * - sf_cold_low
-     - 0.285 LSB
-     - 84.1 deg
+     - 0.286 LSB
+     - 84.0 deg
      - 116.1 deg
      - 3.5 us
      - 0.30 ns
    * - fs_cold_low
      - 0.128 LSB
-     - 84.4 deg
+     - 84.3 deg
      - 113.4 deg
      - 3.5 us
      - 0.72 ns
+
+The same benches, run one at a time at commit 32984fe with the start-up
+bench of commit 386a2b7 (20 us windows), read the same figures within
+0.002 LSB, 0.1 deg and 0.01 ns, and the same start-up times.
 
 The loop bench also prints the DC loop gain and the OTA's smallest
 saturation margin, given in the next table. The gain stays above the plan's
@@ -124,7 +125,7 @@ saturation margin, given in the next table. The gain stays above the plan's
      - Unity-gain frequency
      - Smallest saturation margin
    * - slow_cold
-     - 94.9 dB
+     - 95.0 dB
      - 22.0 MHz
      - 139 mV
    * - fast_hot_low
@@ -174,10 +175,13 @@ units, each injected at 0.5 % of its own value.
    * - ff_hot
      - 0.0032 %
 
-At ff_hot the readout holds. At ss_cold it misses by a factor of 20. Each
-capture then keeps part of the previous one, because the PMOS that joins the
-OTA's first-stage outputs during RAZ (xraz) has little gate drive at 1.62 V
-and -20 C. The miss is listed in ``signoff/pending``.
+At ff_hot the readout held. At ss_cold it missed by a factor of 20: each
+capture kept 2.15 % of the one before, because the join of the OTA's
+first-stage outputs during RAZ was too weak to stop the output stage from
+holding the outputs apart (design notes, 2.14). The join's NMOS was widened
+from 1 um to 8 um at commit b4d7627, and the same command at that commit
+read 0.0142 % at ss_cold, within the 0.1 % that the row holds at tt. The
+ff_hot figure above is from before the change.
 
 4. Test mode with mismatch
 ==========================

@@ -80,7 +80,8 @@ covering part is listed in ``signoff/pending`` and not built yet.
        0.8 V, with no headroom at 1.62 V.
      - medium
      - Differential RAZ: SUMP to SUMN and OUTP to OUTN, during phi1 only.
-     - ``testmode`` bench at tt (every corner is pending).
+     - ``testmode`` bench at tt in CI, and at ss_cold and ff_hot outside
+       it (``doc/crossings.rst``).
    * - DR-9
      - The SC CMFB had no reference for its control voltage, so the output
        common mode moved with the OTA's balance point.
@@ -239,10 +240,14 @@ fix taken and the bench or run that covers it now.
      - CI took 63 minutes against the 60 allowed; the standard-cell benches
        held 7 to 8 GB each and started last.
      - medium
-     - KLU in the DAC benches but the offset and start-up benches, shorter
-       offset runs and a job count from the available memory. signoff
-       starts its runs in the order of the specification's rows, so listing
-       the longest benches first does not move them. CI time is still open.
+     - KLU in every DAC bench (in the offset and start-up benches once
+       their code lines were read through 1 ns of RC, design notes 1.2),
+       shorter offset runs, start-up windows of 10 us and a job count from
+       the available memory: a ``.ci/run`` at commit b4d7627 took 54
+       minutes. signoff starts its runs in the order of the specification's
+       rows, so listing the longest benches first does not move them, and
+       the runs' 250 minutes on 5 jobs need 50 minutes in any order. CI
+       time is still open in ``signoff/pending``.
      - The CI time and each bench's time in the README.
    * - DR-24
      - Cs was sized for a 20 fF bridge parasitic, and a dummy unit with its

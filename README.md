@@ -43,45 +43,51 @@ clocked by CLKL, which rises with phi2.
 ## Results
 
 The DAC benches simulate schematic transistors with the drawn LSB sub-array
-extracted from its layout. The specification holds settling and INL on
-extracted transistors, so both are also given on the schematic alone
-(`signoff sim signoff/dac.toml BENCH --corner C --schematic` at commit
-8f1b63e). The extracted figures of those two rows come from a `.ci/run` on a
-clean clone of 8f1b63e, which was stopped after its step and INL runs when its
-offset runs proved four times slower than planned (design notes, 1.2).
+extracted from its layout. Every figure in the first table comes from one
+`.ci/run` on a clean clone of commit b4d7627 (`signoff run
+signoff/dac.toml`, which ended SIGNOFF OPEN with every transistor row met
+and its fault caught). The specification holds settling and INL on extracted
+transistors, so both are also given on the schematic alone (`signoff sim
+signoff/dac.toml BENCH --corner C --schematic` at commit 8f1b63e, with the
+rebuilt OTA but before its RAZ join was widened, which neither bench
+exercises).
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Settling after a full-scale step (0.5 LSB), LSB sub-array extracted | 0.200 LSB | 0.283 LSB | 0.015 LSB | step |
+| Settling after a full-scale step (0.5 LSB), LSB sub-array extracted | 0.201 LSB | 0.285 LSB | 0.015 LSB | step |
 | Settling, schematic | 0.199 LSB | 0.279 LSB | 0.012 LSB | step |
-| INL at 17 codes, DWA off (1.5 LSB), LSB sub-array extracted | 0.108 LSB | 0.148 LSB | 0.243 LSB | inl |
+| INL at 17 codes, DWA off (1.5 LSB), LSB sub-array extracted | 0.140 LSB | 0.135 LSB | 0.290 LSB | inl |
 | INL, schematic | 0.524 LSB | 0.521 LSB | 0.512 LSB | inl |
+| Offset at mid-code, mean and 3 sigma of 30 samples (15 mV) | -6.9 to +7.2 mV | -12.7 to +6.4 mV | -6.9 to +7.1 mV | offset |
+| Whole DAC from power-up, logic acting (8 LSB) | 0.125 LSB | 0.121 LSB | 0.115 LSB | run |
+| Output common mode at ready, from its final value | 2.4 mV | 1.9 mV | 1.2 mV | run |
+| Supply power in conversion (run bench) | 1.22 mW | 0.83 mW | 1.90 mW | run |
+| Power at 2 MS/s (4 mW, tt) | 1.26 mW | | | power |
+| Standby current (2 uA, tt) | 0.024 uA | | | standby |
+| Test-mode recovery (0.1 % of a unit, tt) | 0.0044 % | | | testmode |
+| Loop phase margin (60 deg) | 83.7 deg | 88.9 deg | 79.5 deg | loop |
+| Common-mode loop phase margin (45 deg) | 116.3 deg | 114.5 deg | 116.6 deg | loop |
+| DC loop gain (80 dB budget) | 91.6 dB | 94.5 dB | 87.2 dB | loop |
+| OTA's smallest saturation margin | 150 mV | 127 mV | 159 mV | loop |
+| Start-up of bias, first-stage and output common mode (20 us) | 3.0 us | 5.0 us | 2.5 us | startup |
+| Clock phases' break before make (0.1 ns) | 0.39 ns | 0.80 ns | 0.21 ns | clkgen |
 
 Cs is sized for the extracted bridge parasitic of about 62 fF, which the
 schematic sub-array lacks, so the schematic INL is the larger of the two.
+At ss_cold the offset has a mean of -3.2 mV and a sigma of 3.2 mV, against
+0.2 mV and 2.3 mV at tt.
 
-The other rows were run one bench at one corner on the rebuilt OTA and have
-not yet been run together in CI:
-
-| Row (limit) | Figure | Run |
-|---|---|---|
-| Loop phase margin (60 deg), CM margin (45 deg) | 79.6 to 89.0 deg, 111 to 119 deg | `loop` at tt, ss_cold, ff_hot and the six crossings, commit 386a2b7 |
-| DC loop gain (80 dB budget), OTA saturation margin | 87.2 to 95.0 dB, at least 124 mV | the same runs |
-| Start-up of bias, first-stage and output common mode (20 us) | 3.0, 5.0, 2.5 us | `startup` at tt, ss_cold, ff_hot, commit 386a2b7 |
-| Whole DAC from power-up, logic acting (8 LSB) | 0.12 LSB at ss_cold | the run bench's deck at commit 386a2b7, run by ngspice without a time limit |
-| Test-mode recovery (0.1 % of a unit) | 2.15 % at ss_cold, 0.0032 % at ff_hot | `testmode`, commit 6463af9 (`doc/crossings.rst`) |
-| Test-mode recovery with mismatch, 3 seeds (0.1 %) | 0.0019 % worst | `make testmode-mismatch`, commit 4f0f4c1 |
-| Offset at mid-code (15 mV) | -1.85 and +2.13 mV, 2 samples at tt | `offset`, commit 8f1b63e without KLU |
-
-Power and standby current were last measured on the earlier OTA (1.56 mW and
-0.023 uA at tt), and the testmode row at tt too (0.0055 %).
+Outside CI, the testmode bench read 0.0142 % at ss_cold after the RAZ join
+was widened, where it had read 2.15 % (`signoff sim`, commit b4d7627,
+`doc/crossings.rst`), and 0.0019 % at worst over three mismatch seeds at
+tt (`make testmode-mismatch`, commit 4f0f4c1).
 
 The drawn LSB sub-array has its own sign-off, `signoff run
 signoff/lsb_array.toml`, which passed in the same `.ci/run`: zero DRC errors
 in the kit's KLayout deck and Magic's rules, an LVS match, capacitance
-extraction, and its segment row (the full sub-array's weight against 63/64 of
+extraction, its segment row (the full sub-array's weight against 63/64 of
 an MSB unit, in LSB of the DAC) within 0.1 LSB at every corner against the
-0.5 LSB allowed.
+0.5 LSB allowed, and its layout fault caught.
 
 ![LSB sub-array layout](doc/lsb_array.png)
 
@@ -92,8 +98,7 @@ samples starts then, because each sample moves the output only half way.
 
 The short benches were also run at six crossings of the specification's
 ranges, and the testmode bench at ss_cold and ff_hot and with mismatch on;
-`doc/crossings.rst` gives those runs. Test mode misses at ss_cold (2.15 % of
-a unit), which is listed in `signoff/pending`.
+`doc/crossings.rst` gives those runs.
 
 Test-mode captures are read by `python3 -m kabdwa.testmode CAPTURE`. In a
 noiseless simulation one capture a unit recovers its error; on silicon the
@@ -153,28 +158,31 @@ at a review of the specification.
 
 ## Run times
 
-The DAC benches use ngspice's KLU solver, which about halves their time with
-the extracted LSB sub-array, except the offset and start-up benches, where it
-was slower or failed. The table gives wall times at one corner on one thread,
-each measured with other simulations sharing the machine, so they are upper
-figures.
+Every DAC bench uses ngspice's KLU solver, which about halves its time with
+the extracted LSB sub-array. The table gives each run's wall time on one
+thread in the `.ci/run` at commit b4d7627, with five runs side by side on
+an 8-core, 24 GB machine.
 
-| Bench | Run time a corner | Runs in CI | Measured in |
-|---|---|---|---|
-| step | 1 to 2 min | 3 corners | `.ci/run` at 8f1b63e |
-| inl | 18 min | 3 corners | `.ci/run` at 8f1b63e |
-| offset | 2 to 4 min a sample | 30 samples at 3 corners | `signoff sim`, 2 samples |
-| run | 18 min | 3 corners | `signoff sim`, KLU, tt |
-| testmode | 56 min at a load of 15 | tt | `signoff sim`, ss_cold and ff_hot |
-| power | 9 min | tt | `signoff sim`, KLU, tt |
-| standby | 8 min | tt | `signoff sim`, KLU, tt |
-| startup | 22 to 24 min | 3 corners | `signoff sim`, default solver |
-| loop, clkgen | under 6 min | 3 corners | `signoff sim` |
+| Bench | Run time | Runs in CI |
+|---|---|---|
+| step | 1.5 to 1.6 min | 3 corners |
+| inl | 18.3 to 18.7 min | 3 corners |
+| offset | 0.6 to 1.1 min a sample, 68 min in all | 30 samples at 3 corners |
+| power | 9.4 min | tt |
+| standby | 7.3 min | tt |
+| testmode | 25.2 min | tt |
+| run | 16.1 to 17.7 min | 3 corners |
+| loop | 1.2 to 1.8 min | 3 corners |
+| startup | 6.1 to 6.2 min | 3 corners |
+| clkgen | 1.5 to 1.6 min | 3 corners |
 
-CI sets its job count from the available memory, since the power and
-standby benches hold about 8 GB each for the logic's 1,187 standard cells
-(5 jobs on a 24 GB machine). signoff starts its runs in the order of the
-specification's rows, so the 90 offset runs come before the testmode, run
-and start-up benches, which then set the total. The last whole `.ci/run`
-took 88 minutes before the changes above; CI time is listed in
-`signoff/pending`.
+The whole `.ci/run` took 54 minutes: 2 minutes of set-up, tests, build and
+the LSB sub-array's sign-off, then 52 minutes of `signoff run
+signoff/dac.toml`, its fault included. For the first 20 minutes one more
+simulation (the testmode bench at ss_cold) ran beside it. CI sets its job
+count from the available memory, since the power and standby benches hold
+about 8 GB each for the logic's 1,187 standard cells (5 jobs on a 24 GB
+machine). signoff starts its runs in the order of the specification's rows,
+so the testmode run starts after the inl and offset runs, at 28 minutes,
+and ends the sign-off. The 45 minutes that CI is allowed are not yet met,
+which `signoff/pending` lists.
