@@ -77,10 +77,11 @@ schematic sub-array lacks, so the schematic INL is the larger of the two.
 At ss_cold the offset has a mean of -3.2 mV and a sigma of 3.2 mV, against
 0.2 mV and 2.3 mV at tt.
 
-Outside CI, the testmode bench read 0.0142 % at ss_cold after the RAZ join
-was widened, where it had read 2.15 % (`signoff sim`, commit b4d7627,
-`doc/crossings.rst`), and 0.0019 % at worst over three mismatch seeds at
-tt (`make testmode-mismatch`, commit 4f0f4c1).
+Outside CI, the testmode bench read 0.0142 % at ss_cold, where it had read
+2.15 % before the RAZ join was widened, and 0.0044 % at ff_hot (`signoff
+sim`, commit b4d7627, `doc/crossings.rst`). Over three mismatch seeds at tt
+it read 0.0019 % at worst (`make testmode-mismatch`, commit 4f0f4c1, before
+the join was widened).
 
 The drawn LSB sub-array has its own sign-off, `signoff run
 signoff/lsb_array.toml`, which passed in the same `.ci/run`: zero DRC errors
