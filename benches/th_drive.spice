@@ -4,8 +4,8 @@
 * MCODE and LCODE carry the sub-codes as 10 mV a unit. Each line switches
 * through 10 kohm into 100 fF, which gives a 1 ns edge like a logic output.
 * The codes reach the line sources through 1 kohm and 1 pF (1 ns). Read
-* straight from a voltage source, the sources' steep gain took KLU four times
-* the Newton iterations of the default solver at every time point.
+* straight from a voltage source, the sources took KLU about five times the
+* Newton iterations of the default solver at every time point.
 * code_latch hands the deck's codes on at the rise of CLKL, as the logic
 * does, so a deck may change them at any time in phi1.
 

@@ -56,15 +56,17 @@ minutes of CPU time against 2.1 on the default solver, which set a first CI
 run back by far, and the start-up bench stopped with a time step too small
 during the supply ramp. The cause was in the bench, not the circuit: both
 decks fed their thermometer-line sources (benches/th_drive.spice) straight
-from a voltage source, and there KLU took 20 Newton iterations a time point
-against about 5 (``rusage all`` on a 300 ns offset run: 7,957 iterations for
-298 points). The step and inl decks, whose codes pass through the code
-latch's capacitors, never showed it. The line sources now read the codes
-through 1 kohm and 1 pF. On KLU an offset sample then took 56 s against 84 s
-on the default solver, with the same 641 time points and the same offset to
-0.1 uV, and the start-up bench 7.1 minutes at tt against 11.9, with the same
-times (``signoff sim``, 2 samples and tt, on a machine with four other
-runs). Every DAC bench now uses KLU.
+from a voltage source, and there KLU took about 20 Newton iterations a time
+point against about 4 on the default solver (``rusage all`` on a 300 ns
+offset run: 7,957 iterations for 387 time points). The step and inl decks,
+whose codes pass through the code latch's capacitors, never showed it. The
+line sources now read the codes through 1 kohm and 1 pF. On KLU the deck
+that signoff wrote for one offset sample at tt then took 56 s in ngspice
+against 84 s on the default solver, with the same 641 time points and the
+same offset to 0.1 uV, and two samples side by side in ``signoff sim`` took
+55 s against 95 s. The start-up bench took 7.1 minutes at tt against 11.9,
+with the same times (``signoff sim``, other runs on the machine in both).
+Every DAC bench now uses KLU.
 
 1.3 Trapezoidal ringing at the phase ends
 -----------------------------------------
@@ -359,26 +361,29 @@ corner.
 2.14 Test-mode memory at the slow corner
 ----------------------------------------
 
-The test mode read 2.15 % of a unit at ss_cold against 0.1 % (crossings,
-section 3). Each capture kept 2.15 % of the one before: p0, read after the
-baseline, was 2.15 % low, and the baseline after p62 read 2.15 % of a unit.
-The bench's first-stage and summing-node waveforms showed where: in phi1 the
-output difference fell with a time constant of about 90 ns and 4.4 % of it
-was left when RAZ ended, while the summing nodes were equal within 2 uV.
-As the outputs come together, the Miller capacitors drive a current into the
-join of the first-stage outputs, and the 1 um NMOS of the join (an estimated
-7 kohm there, from that current and the difference it left) kept a
-difference of about 0.37 of the output's across the join, which the
-output stage turned into a drive that held the outputs apart.
+The test mode read 2.15 % of a unit at ss_cold against 0.1 % (Crossings and
+mismatch, section 3). Each capture kept 2.15 % of the one before: p0, read
+after the baseline, was 2.15 % low, and the baseline after p62 read 2.15 %
+of a unit. A copy of the testmode bench that also saved the first-stage and
+summing-node waveforms, run for this note and not kept, showed where: in
+phi1 the output difference fell with a time constant of about 90 ns and
+4.4 % of it was left when RAZ ended, while the summing nodes were equal
+within 2 uV. As the outputs come together, the Miller capacitors drive a
+current into the join of the first-stage outputs, and the 1 um NMOS of the
+join (an estimated 7 kohm there, from that current and the difference it
+left) kept a difference of about 0.37 of the output's across the join,
+which the output stage turned into a drive that held the outputs apart.
 
 A copy of the offset deck changed to code 16 with RAZ on from cycle 3, run
 for this note and not kept, measured what was left of the output at the end
 of phi1 at ss_cold (``signoff sim --samples 0``, schematic with the
-extracted LSB sub-array): 4.8 % with the
-circuit as it was, 0.039 % with an output transmission gate four times
-wider, 0.0075 % with the join's NMOS 8 um wide, and 0.0003 % with both.
-The join's NMOS is now 8 um; its channel charge goes equally to both
-first-stage outputs when RAZ ends, so it moves only their common mode.
+extracted LSB sub-array): 4.8 % with the circuit as it was, 0.039 % with an
+output transmission gate four times wider, 0.0075 % with the join's NMOS
+8 um wide, and 0.0003 % with both. The join's NMOS is now 8 um; its
+channel charge goes equally to both first-stage outputs when RAZ ends, so it
+moves only their common mode. After the change the testmode bench read
+0.0142 % at ss_cold and 0.0044 % at ff_hot (``signoff sim`` at commit
+b4d7627), and 0.0044 % at tt in CI.
 
 3. Logic
 ========
