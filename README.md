@@ -180,7 +180,9 @@ an 8-core, 24 GB machine.
 The whole `.ci/run` took 54 minutes: 2 minutes of set-up, tests, build and
 the LSB sub-array's sign-off, then 52 minutes of `signoff run
 signoff/dac.toml`, its fault included. For the first 20 minutes one more
-simulation (the testmode bench at ss_cold) ran beside it. CI sets its job
+simulation (the testmode bench at ss_cold) ran beside it. A second
+`.ci/run` on a clean clone of commit c750ed9, whose circuits and benches are
+those of b4d7627, ran alone and took 56 minutes, with the same figures. CI sets its job
 count from the available memory, since the power and standby benches hold
 about 8 GB each for the logic's 1,187 standard cells (5 jobs on a 24 GB
 machine). signoff starts its runs in the order of the specification's rows,
