@@ -66,7 +66,8 @@ against 84 s on the default solver, with the same 641 time points and the
 same offset to 0.1 uV, and two samples side by side in ``signoff sim`` took
 55 s against 95 s. The start-up bench took 7.1 minutes at tt against 11.9,
 with the same times (``signoff sim``, other runs on the machine in both).
-Every DAC bench now uses KLU.
+Every transient bench of the whole DAC now uses KLU; the loop and clkgen
+benches stay on the default solver.
 
 1.3 Trapezoidal ringing at the phase ends
 -----------------------------------------

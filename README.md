@@ -159,8 +159,9 @@ at a review of the specification.
 
 ## Run times
 
-Every DAC bench uses ngspice's KLU solver, which about halves its time with
-the extracted LSB sub-array. The table gives each run's wall time on one
+Every transient bench of the whole DAC uses ngspice's KLU solver, which
+about halves its time with the extracted LSB sub-array; the loop and clkgen
+benches stay on the default solver. The table gives each run's wall time on one
 thread in the `.ci/run` at commit b4d7627, with five runs side by side on
 an 8-core, 24 GB machine.
 
