@@ -240,7 +240,7 @@ fix taken and the bench or run that covers it now.
      - CI took 63 minutes against the 60 allowed; the standard-cell benches
        held 7 to 8 GB each and started last.
      - medium
-     - KLU in every DAC bench (in the offset and start-up benches once
+     - KLU in every whole-DAC transient bench (in the offset and start-up benches once
        their code lines were read through 1 ns of RC, design notes 1.2),
        shorter offset runs, start-up windows of 10 us and a job count from
        the available memory: a ``.ci/run`` at commit b4d7627 took 54
