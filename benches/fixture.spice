@@ -27,18 +27,32 @@ xdut vdd 0 vrefp vrefn vcm clk stby thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 thm8
 cload_p outp 0 5p
 cload_n outn 0 5p
 
-* summing-node start
-* The summing nodes float outside phi2, so no operating point sets them. A
-* bench that instances sum_start on xdut.sump, xdut.sumn and xdut.vcmi ties
-* them to a copy of the corner's VCMI in the operating point and lets them go
-* at 2 ns, as an initial condition would.
-.subckt sum_start SUMP SUMN VCMI
+* settled start
+* The summing nodes float outside phi2 and the LSB sub-arrays' bridge nodes
+* inside it, so no operating point sets them; the bridges would rest on
+* junction leakage near 0 V, take about 2 pC from VCMI in the first phi1 and
+* leave it recovering for microseconds. Forcing the outputs instead (.ic)
+* held the summing nodes against the OTA's offset, which ran the released
+* outputs away by tens of mV with mismatch on. settled_start closes the loop
+* in the operating point: bench servos set the summing nodes about VCMI to
+* the output difference less TARGET, and CMC where the CMFB's capacitors
+* hold it in steady state (CMC - VCMC equal to the output common mode less
+* VCM), and put the bridges at VCMI. The operating point then has the output
+* at TARGET, the OTA at its own input offset and Cf charged to match. All
+* are let go at 2 ns.
+.subckt settled_start SUMP SUMN BRP BRN OUTP OUTN CMC VCMI VCMC target=0
 .model start sw vt=0.5 vh=0 ron=100 roff=1e15
-bcopy COPY 0 v = v(VCMI)
-vstart START 0 pwl(0 1 1n 1 2n 0)
-sstart_p SUMP COPY START 0 start
-sstart_n SUMN COPY START 0 start
-.ends sum_start
+bcopy   COPY   0 v = v(VCMI)
+bservop SERVOP 0 v = v(VCMI) + (v(OUTP) - v(OUTN) - target) / 2
+bservon SERVON 0 v = v(VCMI) - (v(OUTP) - v(OUTN) - target) / 2
+bservoc SERVOC 0 v = v(VCMC) + (v(OUTP) + v(OUTN)) / 2 - vcm
+vstart  START  0 pwl(0 1 1n 1 2n 0)
+sstart_p  SUMP SERVOP START 0 start
+sstart_n  SUMN SERVON START 0 start
+sstart_bp BRP  COPY   START 0 start
+sstart_bn BRN  COPY   START 0 start
+sstart_c  CMC  SERVOC START 0 start
+.ends settled_start
 
 * operating-point VCMI
 * VCMI dips by about 0.13 V in the first phi1 and takes 1 us to recover, so

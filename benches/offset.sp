@@ -2,12 +2,12 @@
 * ------------------------------------------------------------------------------
 * offset.sp  -  differential output offset at code 2048
 * ------------------------------------------------------------------------------
-* The run starts with OUTP = OUTN and SUMP = SUMN, so Cf holds no
-* differential charge, and samples code 2048 from cycle 0. Its settled
-* output, extrapolated by dct_post.py from the phi2 ends of cycles 0 to 2, is
-* compared with 2048 LSB. One mismatch sample a run. The three cycles are the
-* fewest that the extrapolation takes; starting it at cycle 1, one cycle
-* later, moved the figure by 0.03 mV at most.
+* The run starts settled (settled_start in benches/fixture.spice): the
+* output at code 2048's charge-sharing value, 0.3 V, with the OTA at its own
+* offset, Cf charged to match and VCMI undisturbed. Code 2048 is sampled from
+* cycle 0, and dct_post.py extrapolates the settled output from the phi2 ends
+* of cycles 0 to 2, whose residue, tens of microvolts, decays geometrically.
+* One mismatch sample a run.
 
 .include benches/fixture.spice
 
@@ -26,8 +26,7 @@ vselp sel_p 0 {vdd}
 vseln sel_n 0 {vdd}
 vraz  raz   0 0
 
-xstart xdut.sump xdut.sumn xdut.vcmi sum_start
-.ic v(outp)={vcm} v(outn)={vcm}
+xstart xdut.sump xdut.sumn xdut.xlsbp.br xdut.xlsbn.br outp outn xdut.cmc xdut.vcmi xdut.vcmc settled_start target=0.3
 
 * KLU runs a sample in two thirds of the default solver's time.
 .options klu

@@ -49,8 +49,7 @@ vph2dm ph2dm 0 pwl(0 0 420n 0 422n {vdd})
 vph2bm ph2bm 0 pwl(0 {vdd} 420n {vdd} 422n 0)
 xlsbm vdd 0 topm outm vrefm vcmm vcmim onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm onm 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 onm ph1m ph1dm ph1bm ph2dm ph2bm lsb_array
 
-xstart xdut.sump xdut.sumn xdut.vcmi sum_start
-.ic v(outp)={vcm} v(outn)={vcm}
+xstart xdut.sump xdut.sumn xdut.xlsbp.br xdut.xlsbn.br outp outn xdut.cmc xdut.vcmi xdut.vcmc settled_start
 
 * The extracted LSB sub-array's coupling capacitors made the default solver
 * twice as slow as KLU.

@@ -65,8 +65,7 @@ bunitv unitv 0 v = 1m * (1 + v(mu0) + 2 * v(mu1) + 4 * v(mu2) + 8 * v(mu3) + 16 
 
 xlogic clkl rst_n code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11 dwa_en test_en test_side tu0 tu1 tu2 tu3 tu4 tu5 stby thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 thm8 thm9 thm10 thm11 thm12 thm13 thm14 thm15 thm16 thm17 thm18 thm19 thm20 thm21 thm22 thm23 thm24 thm25 thm26 thm27 thm28 thm29 thm30 thm31 thm32 thm33 thm34 thm35 thm36 thm37 thm38 thm39 thm40 thm41 thm42 thm43 thm44 thm45 thm46 thm47 thm48 thm49 thm50 thm51 thm52 thm53 thm54 thm55 thm56 thm57 thm58 thm59 thm60 thm61 thm62 thl0 thl1 thl2 thl3 thl4 thl5 thl6 thl7 thl8 thl9 thl10 thl11 thl12 thl13 thl14 thl15 thl16 thl17 thl18 thl19 thl20 thl21 thl22 thl23 thl24 thl25 thl26 thl27 thl28 thl29 thl30 thl31 thl32 thl33 thl34 thl35 thl36 thl37 thl38 thl39 thl40 thl41 thl42 thl43 thl44 thl45 thl46 thl47 thl48 thl49 thl50 thl51 thl52 thl53 thl54 thl55 thl56 thl57 thl58 thl59 thl60 thl61 thl62 sel_p sel_n raz ready vddl 0 dac_logic_cosim vdd={vdd}
 
-xstart xdut.sump xdut.sumn xdut.vcmi sum_start
-.ic v(outp)={vcm} v(outn)={vcm}
+xstart xdut.sump xdut.sumn xdut.xlsbp.br xdut.xlsbn.br outp outn xdut.cmc xdut.vcmi xdut.vcmc settled_start
 
 * KLU: the extracted LSB sub-array's coupling capacitors made the default
 * solver twice as slow. chgtol: ngspice's charge floor of 1e-14 C held the

@@ -1,0 +1,28 @@
+# ------------------------------------------------------------------------------
+# offset.mk  -  offset bench against its settled reference
+# ------------------------------------------------------------------------------
+
+OFFSET_BUILD := $(BUILD)/offset
+OFFSET_OUT   := $(BUILD)/signoff/offset_reference
+OFFSET_JOBS  ?= 4
+
+.PHONY: offset-reference
+
+# the offset deck, run for 11 cycles
+$(OFFSET_BUILD)/offset_reference.sp: benches/offset.sp
+	@mkdir -p $(@D)
+	sed -e '1s/.*/* offset_reference: the offset deck over 11 cycles/' \
+	    -e 's/^tran 20n 1520n$$/tran 20n 5520n/' $< > $@
+	grep -q '^tran 20n 5520n$$' $@
+
+# first 12 mismatch samples at ss_cold, both decks; each sample's pair printed
+offset-reference: $(OFFSET_BUILD)/offset_reference.sp layout
+	signoff sim signoff/offset_reference.toml offset offset_reference --corner ss_cold --samples 12 \
+	  -j $(OFFSET_JOBS) --out $(OFFSET_OUT); \
+	  status=$$?; \
+	  for sample in $$(seq 1 12); do \
+	    short=$$(grep -h '^offset_mv' $(OFFSET_OUT)/spec/offset/ss_cold_sample_$$sample/*.log 2>/dev/null | tail -1); \
+	    long=$$(grep -h '^offset_mv' $(OFFSET_OUT)/spec/offset_reference/ss_cold_sample_$$sample/*.log 2>/dev/null | tail -1); \
+	    echo "sample $$sample: 3 cycles $${short:-no figure}, 11 cycles $${long:-no figure}"; \
+	  done; \
+	  exit $$status
