@@ -12,10 +12,7 @@ def settled_codes(path, first_cycle=1):
     """Settled differential output of every code held in a run, in volts.
 
     The table holds OUTP, OUTN and CODEV (1 mV a code, valid in the phi1 of
-    the cycle that samples it). The value of a code is extrapolated from the
-    phi2 ends of three of its cycles: the last three for the run's final code,
-    and otherwise the three before its last, because the next code's TH edge
-    falls inside its last phi2. Cycles before first_cycle are left out.
+    the cycle that samples it). Cycles before first_cycle are left out.
     """
     time, columns = read_wrdata(path, ["outp", "outn", "codev"])
     last = int(time[-1] / CYCLE_S) - 1
@@ -23,7 +20,20 @@ def settled_codes(path, first_cycle=1):
         raise WaveformError(f"{path}: {last - first_cycle + 1} whole cycles from cycle {first_cycle}, at least 3 needed")
     _, ends = phase_ends(time, columns["outp"] - columns["outn"], first_cycle, last)
     codes = cycle_marks(time, columns["codev"], first_cycle, last)
+    return settled_values(ends, codes, path)
 
+
+def settled_values(ends, codes, source):
+    """Settled value of every code from the phi2 ends of the cycles that hold it.
+
+    ends and codes give one phi2 end and one code a cycle. The value of a
+    code is extrapolated from the phi2 ends of three of its cycles: the last
+    three for the final code, and otherwise the three before its last,
+    because the next code's TH edge falls inside its last phi2. source names
+    the run in errors.
+    """
+    if len(ends) != len(codes):
+        raise WaveformError(f"{source}: {len(ends)} phi2 ends against {len(codes)} codes")
     result, begin = {}, 0
     for index in range(1, len(codes) + 1):
         if index == len(codes) or codes[index] != codes[begin]:
@@ -31,9 +41,9 @@ def settled_codes(path, first_cycle=1):
             final = index == len(codes)
             needed = 3 if final else 4
             if index - begin < needed:
-                raise WaveformError(f"{path}: code {code} held {index - begin} cycles, {needed} needed")
+                raise WaveformError(f"{source}: code {code} held {index - begin} cycles, {needed} needed")
             if code in result:
-                raise WaveformError(f"{path}: code {code} held twice")
+                raise WaveformError(f"{source}: code {code} held twice")
             stop = index if final else index - 1
             result[code] = extrapolated_value(*ends[stop - 3:stop])
             begin = index
