@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# lsb_array.py  -  layout of the LSB sub-array, one side
+# lsb_array.py  -  layout of the LSB sub-array and the MSB unit cell
 # ------------------------------------------------------------------------------
-"""Draws lsb_array as spice/lsb_array.spice wires it and writes a GDS file.
+"""Draws lsb_array as spice/lsb_array.spice wires it, or one of its sites as
+msb_unit (spice/msb_unit.spice), and writes a GDS file.
 
-usage: lsb_array.py OUT.gds [--cs-length UM]
+usage: lsb_array.py OUT.gds [--cell lsb_array|msb_unit] [--cs-length UM]
 """
 
 import argparse
@@ -483,11 +484,50 @@ def periphery(d, ports):
     d.vline(M2, -PX + TAB_VIA2, 0.5, ROWS * PY + TAB_Y, tap_y + 0.2)
 
 
-def build(cs_length):
-    d = Drawing("lsb_array")
-    ports = array(d, cs_length)
-    dummies(d)
-    periphery(d, ports)
+# ==============================================================================
+# MSB unit
+# ==============================================================================
+# One site of the grid, drawn by the same functions: a unit of the middle row
+# with its TH lines, its stretch of the row tracks, taps and well, and the
+# bridge strap and shields that cross a site between two rows.
+
+UNIT_ROW = 2
+
+
+def msb_unit(d):
+    th_line, thb_line = 2 * UNIT_ROW, 2 * UNIT_ROW + 1
+    capacitor(d, 0, 0, CAP, dummy=False)
+    unit_switch(d, 0, 0, th_line, thb_line, 0)
+
+    for net in ROW_NETS:
+        d.hline(M1, *TRACK[net], 0, PX)
+        d.label(M1, net, 0.2, sum(TRACK[net]) / 2)
+    d.rect(NWELL, 0, NWELL_Y[0], PX, NWELL_Y[1])
+    d.tap(0.3, PX - 0.3, 0.245, False)
+    d.tap(0.3, PX - 0.3, 7.905, True)
+
+    for line, name in ((th_line, "TH"), (thb_line, "THB")):
+        d.vline(M2, bus_x(0, line), BUS_W, 0, TRACK["S4" if line % 2 else "S3"][1] + 0.1)
+        d.label(M2, name, bus_x(0, line), 0.2)
+
+    # The upper shield joins the next row's VSS in the grid, so it is a
+    # second VSS piece here.
+    d.rect(M4, STRAP_X - STRAP_W / 2, 0, STRAP_X + STRAP_W / 2, PY)
+    d.label(M4, "TOP", STRAP_X, 0.3)
+    d.rect(M2, 6.0, 0, 8.1, 0.9)
+    d.via1(7.04, 0.25)
+    d.rect(M2, 6.0, 6.0, 8.1, PY)
+    d.label(M2, "VSS", 7.04, PY - 0.3)
+
+
+def build(cell, cs_length):
+    d = Drawing(cell)
+    if cell == "msb_unit":
+        msb_unit(d)
+    else:
+        ports = array(d, cs_length)
+        dummies(d)
+        periphery(d, ports)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(d.cell)
     return library
@@ -496,9 +536,10 @@ def build(cs_length):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("out")
+    parser.add_argument("--cell", choices=["lsb_array", "msb_unit"], default="lsb_array")
     parser.add_argument("--cs-length", type=float, default=5.04, help="length of Cs in um")
     args = parser.parse_args()
-    build(args.cs_length).write_gds(args.out)
+    build(args.cell, args.cs_length).write_gds(args.out)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# layout.mk  -  drawn LSB sub-array and its picture
+# layout.mk  -  drawn LSB sub-array, MSB unit and picture
 # ------------------------------------------------------------------------------
 
 LAYOUT_BUILD  := $(BUILD)/layout
@@ -9,11 +9,11 @@ LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
 all: layout
 
-layout: $(LAYOUT_BUILD)/lsb_array.gds
+layout: $(LAYOUT_BUILD)/lsb_array.gds $(LAYOUT_BUILD)/msb_unit.gds
 
-$(LAYOUT_BUILD)/lsb_array.gds: layout/lsb_array.py
+$(LAYOUT_BUILD)/lsb_array.gds $(LAYOUT_BUILD)/msb_unit.gds: $(LAYOUT_BUILD)/%.gds: layout/lsb_array.py
 	@mkdir -p $(@D)
-	python3 layout/lsb_array.py $@
+	python3 layout/lsb_array.py $@ --cell $*
 
 # committed picture for the documents; KLayout's Python module draws it
 layout-picture: doc/lsb_array.png
