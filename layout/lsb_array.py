@@ -537,7 +537,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("out")
     parser.add_argument("--cell", choices=["lsb_array", "msb_unit"], default="lsb_array")
-    parser.add_argument("--cs-length", type=float, default=5.04, help="length of Cs in um")
+    parser.add_argument("--cs-length", type=float, default=5.16, help="length of Cs in um")
     args = parser.parse_args()
     build(args.cell, args.cs_length).write_gds(args.out)
 
