@@ -145,11 +145,210 @@ xs61 B61 RL CL OUT TH61 THB61 PH2D PH2DB VDD VSS unit_switch
 xc62 TOP B62 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xs62 B62 RL CL OUT TH62 THB62 PH2D PH2DB VDD VSS unit_switch
 
-* estimated wire loads
-* TOP runs about 400 um of metal 4 over the array; bottom-plate stubs are short.
-cw_top TOP VSS 40f
-* Reference lines run along the 63 units.
-cw_rl  RL  VSS 60f
-cw_cl  CL  VSS 60f
+* unit wire loads
+* Extracted from msb_unit (signoff/lsb_array.toml), one site of the LSB
+* sub-array's grid with its capacitor, switch, row tracks, TH lines and the
+* strap and shields that cross it: 1.219 fF from the top plate to its own
+* bottom plate, 0.737 fF from the top plate and 2.246 fF from the bottom plate
+* to VSS and the static nets VDD, TH and THB. The bottom plate's 1.8 fF to
+* OUT, RL, CL and the phi2 lines is left out, because the plate is switched
+* onto one of those driven nets in either phase.
+cw_plate0  TOP     B0  1.219f
+cw_top0    TOP     VSS 0.737f
+cw_bot0    B0      VSS 2.246f
+cw_plate1  TOP     B1  1.219f
+cw_top1    TOP     VSS 0.737f
+cw_bot1    B1      VSS 2.246f
+cw_plate2  TOP     B2  1.219f
+cw_top2    TOP     VSS 0.737f
+cw_bot2    B2      VSS 2.246f
+cw_plate3  TOP     B3  1.219f
+cw_top3    TOP     VSS 0.737f
+cw_bot3    B3      VSS 2.246f
+cw_plate4  TOP     B4  1.219f
+cw_top4    TOP     VSS 0.737f
+cw_bot4    B4      VSS 2.246f
+cw_plate5  TOP     B5  1.219f
+cw_top5    TOP     VSS 0.737f
+cw_bot5    B5      VSS 2.246f
+cw_plate6  TOP     B6  1.219f
+cw_top6    TOP     VSS 0.737f
+cw_bot6    B6      VSS 2.246f
+cw_plate7  TOP     B7  1.219f
+cw_top7    TOP     VSS 0.737f
+cw_bot7    B7      VSS 2.246f
+cw_plate8  TOP     B8  1.219f
+cw_top8    TOP     VSS 0.737f
+cw_bot8    B8      VSS 2.246f
+cw_plate9  TOP     B9  1.219f
+cw_top9    TOP     VSS 0.737f
+cw_bot9    B9      VSS 2.246f
+cw_plate10 TOP     B10 1.219f
+cw_top10   TOP     VSS 0.737f
+cw_bot10   B10     VSS 2.246f
+cw_plate11 TOP     B11 1.219f
+cw_top11   TOP     VSS 0.737f
+cw_bot11   B11     VSS 2.246f
+cw_plate12 TOP     B12 1.219f
+cw_top12   TOP     VSS 0.737f
+cw_bot12   B12     VSS 2.246f
+cw_plate13 TOP     B13 1.219f
+cw_top13   TOP     VSS 0.737f
+cw_bot13   B13     VSS 2.246f
+cw_plate14 TOP     B14 1.219f
+cw_top14   TOP     VSS 0.737f
+cw_bot14   B14     VSS 2.246f
+cw_plate15 TOP     B15 1.219f
+cw_top15   TOP     VSS 0.737f
+cw_bot15   B15     VSS 2.246f
+cw_plate16 TOP     B16 1.219f
+cw_top16   TOP     VSS 0.737f
+cw_bot16   B16     VSS 2.246f
+cw_plate17 TOP     B17 1.219f
+cw_top17   TOP     VSS 0.737f
+cw_bot17   B17     VSS 2.246f
+cw_plate18 TOP     B18 1.219f
+cw_top18   TOP     VSS 0.737f
+cw_bot18   B18     VSS 2.246f
+cw_plate19 TOP     B19 1.219f
+cw_top19   TOP     VSS 0.737f
+cw_bot19   B19     VSS 2.246f
+cw_plate20 TOP     B20 1.219f
+cw_top20   TOP     VSS 0.737f
+cw_bot20   B20     VSS 2.246f
+cw_plate21 TOP     B21 1.219f
+cw_top21   TOP     VSS 0.737f
+cw_bot21   B21     VSS 2.246f
+cw_plate22 TOP     B22 1.219f
+cw_top22   TOP     VSS 0.737f
+cw_bot22   B22     VSS 2.246f
+cw_plate23 TOP     B23 1.219f
+cw_top23   TOP     VSS 0.737f
+cw_bot23   B23     VSS 2.246f
+cw_plate24 TOP     B24 1.219f
+cw_top24   TOP     VSS 0.737f
+cw_bot24   B24     VSS 2.246f
+cw_plate25 TOP     B25 1.219f
+cw_top25   TOP     VSS 0.737f
+cw_bot25   B25     VSS 2.246f
+cw_plate26 TOP     B26 1.219f
+cw_top26   TOP     VSS 0.737f
+cw_bot26   B26     VSS 2.246f
+cw_plate27 TOP     B27 1.219f
+cw_top27   TOP     VSS 0.737f
+cw_bot27   B27     VSS 2.246f
+cw_plate28 TOP     B28 1.219f
+cw_top28   TOP     VSS 0.737f
+cw_bot28   B28     VSS 2.246f
+cw_plate29 TOP     B29 1.219f
+cw_top29   TOP     VSS 0.737f
+cw_bot29   B29     VSS 2.246f
+cw_plate30 TOP     B30 1.219f
+cw_top30   TOP     VSS 0.737f
+cw_bot30   B30     VSS 2.246f
+cw_plate31 TOP     B31 1.219f
+cw_top31   TOP     VSS 0.737f
+cw_bot31   B31     VSS 2.246f
+cw_plate32 TOP     B32 1.219f
+cw_top32   TOP     VSS 0.737f
+cw_bot32   B32     VSS 2.246f
+cw_plate33 TOP     B33 1.219f
+cw_top33   TOP     VSS 0.737f
+cw_bot33   B33     VSS 2.246f
+cw_plate34 TOP     B34 1.219f
+cw_top34   TOP     VSS 0.737f
+cw_bot34   B34     VSS 2.246f
+cw_plate35 TOP     B35 1.219f
+cw_top35   TOP     VSS 0.737f
+cw_bot35   B35     VSS 2.246f
+cw_plate36 TOP     B36 1.219f
+cw_top36   TOP     VSS 0.737f
+cw_bot36   B36     VSS 2.246f
+cw_plate37 TOP     B37 1.219f
+cw_top37   TOP     VSS 0.737f
+cw_bot37   B37     VSS 2.246f
+cw_plate38 TOP     B38 1.219f
+cw_top38   TOP     VSS 0.737f
+cw_bot38   B38     VSS 2.246f
+cw_plate39 TOP     B39 1.219f
+cw_top39   TOP     VSS 0.737f
+cw_bot39   B39     VSS 2.246f
+cw_plate40 TOP     B40 1.219f
+cw_top40   TOP     VSS 0.737f
+cw_bot40   B40     VSS 2.246f
+cw_plate41 TOP     B41 1.219f
+cw_top41   TOP     VSS 0.737f
+cw_bot41   B41     VSS 2.246f
+cw_plate42 TOP     B42 1.219f
+cw_top42   TOP     VSS 0.737f
+cw_bot42   B42     VSS 2.246f
+cw_plate43 TOP     B43 1.219f
+cw_top43   TOP     VSS 0.737f
+cw_bot43   B43     VSS 2.246f
+cw_plate44 TOP     B44 1.219f
+cw_top44   TOP     VSS 0.737f
+cw_bot44   B44     VSS 2.246f
+cw_plate45 TOP     B45 1.219f
+cw_top45   TOP     VSS 0.737f
+cw_bot45   B45     VSS 2.246f
+cw_plate46 TOP     B46 1.219f
+cw_top46   TOP     VSS 0.737f
+cw_bot46   B46     VSS 2.246f
+cw_plate47 TOP     B47 1.219f
+cw_top47   TOP     VSS 0.737f
+cw_bot47   B47     VSS 2.246f
+cw_plate48 TOP     B48 1.219f
+cw_top48   TOP     VSS 0.737f
+cw_bot48   B48     VSS 2.246f
+cw_plate49 TOP     B49 1.219f
+cw_top49   TOP     VSS 0.737f
+cw_bot49   B49     VSS 2.246f
+cw_plate50 TOP     B50 1.219f
+cw_top50   TOP     VSS 0.737f
+cw_bot50   B50     VSS 2.246f
+cw_plate51 TOP     B51 1.219f
+cw_top51   TOP     VSS 0.737f
+cw_bot51   B51     VSS 2.246f
+cw_plate52 TOP     B52 1.219f
+cw_top52   TOP     VSS 0.737f
+cw_bot52   B52     VSS 2.246f
+cw_plate53 TOP     B53 1.219f
+cw_top53   TOP     VSS 0.737f
+cw_bot53   B53     VSS 2.246f
+cw_plate54 TOP     B54 1.219f
+cw_top54   TOP     VSS 0.737f
+cw_bot54   B54     VSS 2.246f
+cw_plate55 TOP     B55 1.219f
+cw_top55   TOP     VSS 0.737f
+cw_bot55   B55     VSS 2.246f
+cw_plate56 TOP     B56 1.219f
+cw_top56   TOP     VSS 0.737f
+cw_bot56   B56     VSS 2.246f
+cw_plate57 TOP     B57 1.219f
+cw_top57   TOP     VSS 0.737f
+cw_bot57   B57     VSS 2.246f
+cw_plate58 TOP     B58 1.219f
+cw_top58   TOP     VSS 0.737f
+cw_bot58   B58     VSS 2.246f
+cw_plate59 TOP     B59 1.219f
+cw_top59   TOP     VSS 0.737f
+cw_bot59   B59     VSS 2.246f
+cw_plate60 TOP     B60 1.219f
+cw_top60   TOP     VSS 0.737f
+cw_bot60   B60     VSS 2.246f
+cw_plate61 TOP     B61 1.219f
+cw_top61   TOP     VSS 0.737f
+cw_bot61   B61     VSS 2.246f
+cw_plate62 TOP     B62 1.219f
+cw_top62   TOP     VSS 0.737f
+cw_bot62   B62     VSS 2.246f
+
+* wiring outside the unit sites
+* TOP's spine and its run to the top-plate switches; the drawn bridge carries
+* about 10 fF of such wiring beyond its 65 sites. The reference lines' loads
+* are not among the unit terms above.
+cw_spine TOP VSS 10f
+cw_rl    RL  VSS 60f
+cw_cl    CL  VSS 60f
 
 .ends msb_array
