@@ -80,7 +80,9 @@ let weight_code = (q1 - q0) * 1p / 0.3
 let weight_all  = (q3 - q2) * 1p / 0.3
 
 * capacitors of the corner
-let cu = @c.xdut.xmsbp.xc0.c1[capacitance]
+* The MSB unit is its MIM and its plate-to-plate wire load, which moves
+* with the bottom plate.
+let cu = @c.xdut.xmsbp.xc0.c1[capacitance] + @c.xdut.xmsbp.cw_plate0[capacitance]
 let cf = 4 * @c.xdut.xcf.xcfp0.c1[capacitance]
 let ca = 63 * cu + weight_all
 let qa = 0.6 * (63 * cu + weight_code)
