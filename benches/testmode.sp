@@ -79,27 +79,33 @@ xstart xdut.sump xdut.sumn xdut.vcmi sum_start
 set num_threads=1
 
 * element errors
-* Each named unit is scaled by its own value at the corner, read 1 ns into
-* the run. The run stops there because nothing may come before it: with
-* d_cosim loaded, ngspice crashes on a vector made before the first
-* analysis, and a separate operating point leaves the co-simulator without
-* its ports in the transient that follows. The values before and after are
-* printed for the extraction. SIZE is the injected fraction.
+* Each named unit, its MIM with its plate-to-plate wire load, is moved by SIZE
+* of its own value at the corner, read 1 ns into the run. Only the MIM is
+* altered, by SIZE of the whole unit, so the unit moves by exactly SIZE. The
+* run stops there because nothing may come before it: with d_cosim loaded,
+* ngspice crashes on a vector made before the first analysis, and a separate
+* operating point leaves the co-simulator without its ports in the transient
+* that follows. The units' values before and after are printed for the
+* extraction.
 save v(outp) v(outn) v(unitv)
 stop when time > 1n
 tran 20n 67520n
 let size = 0.005
-foreach unit xmsbp.xc3 xmsbp.xc40 xmsbn.xc22 xmsbn.xc61
-  let before = @c.xdut.{$unit}.c1[capacitance]
-  let after = before * (1 + size)
-  alter @c.xdut.{$unit}.c1[capacitance] = after
-  echo "capacitor $unit $&before $&after"
-end
-foreach unit xmsbp.xc17 xmsbp.xc58 xmsbn.xc6 xmsbn.xc35
-  let before = @c.xdut.{$unit}.c1[capacitance]
-  let after = before * (1 - size)
-  alter @c.xdut.{$unit}.c1[capacitance] = after
-  echo "capacitor $unit $&before $&after"
+
+* +SIZE on the first four units, -SIZE on the last four
+set sides = ( p p  n  n  p  p  n n  )
+set units = ( 3 40 22 61 17 58 6 35 )
+let k = 0
+repeat 8
+  let k = k + 1
+  let sign = 1 - 2 * (k gt 4)
+  set side = $sides[$&k]
+  set index = $units[$&k]
+  let mim = @c.xdut.xmsb{$side}.xc{$index}.c1[capacitance]
+  let before = mim + @c.xdut.xmsb{$side}.cw_plate{$index}[capacitance]
+  let after = before * (1 + sign * size)
+  alter @c.xdut.xmsb{$side}.xc{$index}.c1[capacitance] = mim + after - before
+  echo "capacitor xmsb{$side}.xc{$index} $&before $&after"
 end
 delete all
 resume

@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------------------
 # Reads capture.txt (OUTP, OUTN, UNITV) and run.log in $SIGNOFF_DIR, writes
 # capture.csv in the tester's format and extracts every unit's error with the
-# project's own extractor. The injected errors are the capacitors that the
-# run printed, each against its own value before the injection.
+# project's own extractor. The injected errors are the units that the run
+# printed, each MIM with its plate-to-plate wire load, against their own
+# values before the injection.
 
 import os
 import sys
