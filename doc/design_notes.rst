@@ -510,9 +510,10 @@ stays.
 4. Layout
 =========
 
-The notes in this section come from the drawn LSB sub-array
-(``layout/lsb_array.py``). Its figures come from ``signoff sim
-signoff/lsb_array.toml segment`` on the extracted layout.
+The notes in this section come from the drawn LSB sub-array and MSB unit
+cell (``layout/lsb_array.py``). Their figures come from ``signoff sim
+signoff/lsb_array.toml segment`` on the extracted layouts, unless a note
+names another run.
 
 4.1 Line gate over the row tracks
 ---------------------------------
@@ -554,10 +555,12 @@ With Cs sized for 20 fF of bridge wiring (l = 5.11 um) the extracted
 sub-array weighed about 0.9 LSB too much at tt. The extraction gives 62 fF
 from the bridge to nodes that hold still in phi2 (45 fF of it to VSS, which
 holds the shields under the straps and the spine), and 1.24 fF from each
-unit's top plate to its own bottom plate. The second term moves with the bottom plate and adds to
-each LSB unit but not to the MSB unit, which outweighs the larger Cp. Cs
-with l = 5.04 um gives -0.001 LSB at tt, -0.080 LSB at ss_cold and +0.097 LSB
-at ff_hot. The spread comes from the wiring, which does not follow the MIM's
+unit's top plate to its own bottom plate. The second term moves with the
+bottom plate and adds to each LSB unit. The segment bench then weighed the
+sub-array against a bare kit MIM, which lacks that term, and against it Cs
+with l = 5.04 um gave -0.001 LSB at tt, -0.080 LSB at ss_cold and +0.097 LSB
+at ff_hot. A drawn MSB unit carries the same term, so Cs was resized against
+one (4.8). The spread comes from the wiring, which does not follow the MIM's
 corner.
 
 4.6 Step bench on the extracted block
@@ -608,3 +611,94 @@ These runs used the earlier OTA, whose gain at ff_hot (2.8) made that
 figure miss the 0.5 LSB row. With the rebuilt OTA (2.11) the step runs of a
 ``.ci/run`` at commit 8f1b63e read 0.200 LSB at tt, 0.283 LSB at ss_cold and
 0.015 LSB at ff_hot.
+
+4.8 MSB unit drawn as the segment reference
+-------------------------------------------
+
+The segment row read -1.42 LSB at tt once the sub-array was weighed against
+a drawn MSB unit instead of the bare kit MIM, with the bias block and a line
+gate on their schematics. The unit carries the
+same plate-to-plate wiring as every LSB unit (4.5), so Cs at l = 5.04 um,
+shrunk to offset that wiring on the LSB side alone, left the full sub-array
+about 63/64 x 1.2 fF light at every segment boundary.
+
+The MSB unit cell (``msb_unit``) is one site of the grid, drawn by the same
+functions as the sub-array: a middle-row site with its capacitor, unit
+switch, TH lines and stubs, row tracks, taps and well, and the bridge strap
+and shields that cross the site between rows. It has its own DRC, LVS and
+capacitance extraction in ``signoff/lsb_array.toml``. The strap between the
+rows is part of the site. Without it the cell extracts 1.109 fF from plate
+to plate instead of 1.219 fF, while the sub-array's 63 units carry 1.235 fF
+on average. The extraction (``signoff extract signoff/lsb_array.toml
+msb_unit``) gives the following capacitances.
+
+.. list-table:: Extracted wiring of the MSB unit cell
+   :header-rows: 1
+
+   * - Term
+     - Nets
+     - Capacitance
+   * - Plate to plate
+     - top plate to its own bottom plate
+     - 1.219 fF
+   * - Top plate to ground
+     - VSS, VDD, TH, THB
+     - 0.737 fF
+   * - Bottom plate to ground
+     - VSS, VDD, TH, THB
+     - 2.246 fF
+   * - Bottom plate to driven nets
+     - OUT, RL, CL, PH2D, PH2DB
+     - 1.826 fF
+   * - Top plate to driven nets
+     - OUT, RL, CL, PH2D, PH2DB
+     - 0.039 fF
+
+The segment bench clocks the extracted cell as the LSB units are clocked:
+its own switch, reference lines driven in phi1d, OUT in phi2 and the top
+plate on a virtual ground, counted over the same two cycles as the
+sub-array. The lines are driven through 200 ohm switches that turn on
+smoothly, because ideal switches stalled the time step. Both virtual grounds
+and the bridge reset sit at the corner's VCMI. With the bias block listed as
+a schematic cell, signoff judged the row as a schematic row, because that
+block has no layout. The bias block's operating-point VCMI of that run is
+therefore the corner parameter ``vcmi``: 0.365 V at tt, 0.299 V at ss_cold
+and 0.465 V at ff_hot.
+
+At tt the row moves by 0.117 LSB for every 0.01 um of Cs length (-0.140,
+-0.024 and +0.093 LSB at l = 5.15, 5.16 and 5.17 um, run with the bias
+block and a line gate on their schematics), so Cs is l = 5.16 um. The next
+layout grid step, 5.165 um, would read about +0.03 LSB. ``signoff run
+signoff/lsb_array.toml`` gave the following figures on the extracted
+layouts, and ended SIGNOFF PASS.
+
+.. list-table:: Segment row with Cs at l = 5.16 um, extracted
+   :header-rows: 1
+
+   * - Corner
+     - VCMI
+     - MSB unit
+     - signed_error_lsb
+   * - tt
+     - 0.365 V
+     - 54.271 fF
+     - -0.026
+   * - ss_cold
+     - 0.299 V
+     - 62.573 fF
+     - +0.064
+   * - ff_hot
+     - 0.465 V
+     - 46.711 fF
+     - -0.138
+
+The MSB sub-array now carries the first three terms of the cell as each
+unit's wire load. The bottom plate's couplings to driven nets are left out,
+because the plate is switched onto one of those nets in either phase. The
+lumped TOP load shrank from 40 fF to the 10 fF of spine and switch wiring
+that the drawn bridge carries beyond its 65 sites. The step bench counts the
+plate-to-plate load in the MSB unit, and the testmode bench alters a unit's
+MIM by 0.5 % of the whole unit, so each injection is exactly 0.5 % of the
+unit. ``signoff sim signoff/dac.toml step --corner tt`` (schematic
+transistors, LSB sub-array extracted) read 0.211 LSB, with the code-63 and
+whole sub-array weights at 0.98416 and 1.00006 of the unit.

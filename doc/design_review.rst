@@ -258,7 +258,21 @@ fix taken and the bench or run that covers it now.
      - medium
      - The dummy units are shorted plate to plate on VSS, off the bridge
        node, and Cs is resized on the extracted bridge parasitic (about
-       62 fF) to w = 5 um, l = 5.04 um.
+       62 fF) to w = 5 um, l = 5.04 um, and later to l = 5.16 um (DR-25).
      - ``segment`` row of ``signoff/lsb_array.toml`` on the extracted
        sub-array at tt, ss_cold and ff_hot; ``inl`` on the extracted
        sub-array.
+   * - DR-25
+     - The segment bench weighed the LSB sub-array against a bare kit MIM,
+       but an MSB unit drawn in the same grid carries the same 1.2 fF from
+       its top plate to its own bottom plate as each LSB unit. Cs had been
+       shrunk to l = 5.04 um to offset that wiring on the LSB side alone,
+       which left about -1.4 LSB at every segment boundary.
+     - high
+     - An MSB unit cell drawn by the same script and extracted is the
+       segment bench's reference, at the corner's VCMI. The MSB sub-array
+       carries that cell's extracted plate-to-plate and plate-to-ground
+       capacitances as each unit's wire load, and Cs is resized to
+       l = 5.16 um.
+     - ``segment`` row of ``signoff/lsb_array.toml`` against the drawn unit
+       at tt, ss_cold and ff_hot; ``inl`` at every corner, not yet rerun.

@@ -73,8 +73,10 @@ not exercise.
 | Start-up of bias, first-stage and output common mode (20 us) | 3.0 us | 5.0 us | 2.5 us | startup |
 | Clock phases' break before make (0.1 ns) | 0.39 ns | 0.80 ns | 0.21 ns | clkgen |
 
-Cs is sized for the extracted bridge parasitic of about 62 fF, which the
-schematic sub-array lacks, so the schematic INL is the larger of the two.
+Cs is sized for the extracted bridge parasitic of about 62 fF, against an
+extracted MSB unit cell drawn in the same grid (design notes 4.8). The
+schematic sub-array lacks that wiring, so the schematic INL is the larger of
+the two.
 At ss_cold the offset has a mean of -3.2 mV and a sigma of 3.2 mV, against
 0.2 mV and 2.3 mV at tt. The inl, run, testmode, start-up, power and
 standby benches run with a charge floor of 1e-12 C on ngspice's time step;
@@ -123,8 +125,9 @@ from power-up at the typical corner; the second runs the tests that CI runs.
 
 `make setup` installs the Python packages (pytest, NumPy and gdstk from
 PyPI). `make all` builds the logic's co-simulation view, its standard-cell
-netlist and the LSB sub-array's GDS in `build/layout/`;
-`make layout-picture` renders `doc/lsb_array.png` from it. `make tables
+netlist and the GDS files of the LSB sub-array and the MSB unit cell in
+`build/layout/`;
+`make layout-picture` renders `doc/lsb_array.png` from the sub-array's GDS. `make tables
 sizes` and `make switch-sizes` print the device sizes from gm/ID and switch
 tables.
 
@@ -150,7 +153,7 @@ at a review of the specification.
 | Folder | Content |
 |---|---|
 | `spice/` | One hand-written SPICE subcircuit a block |
-| `layout/` | gdstk script of the LSB sub-array and its picture renderer |
+| `layout/` | gdstk script of the LSB sub-array and the MSB unit cell, and the picture renderer |
 | `rtl/` | SystemVerilog logic: `dac_logic`, `dwa_encoder` |
 | `benches/` | ngspice benches of the signoff rows and their post-processing |
 | `kabdwa/` | Python: test-mode capture reading and extraction, linearity |
