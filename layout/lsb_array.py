@@ -510,12 +510,14 @@ def msb_unit(d):
         d.vline(M2, bus_x(0, line), BUS_W, 0, TRACK["S4" if line % 2 else "S3"][1] + 0.1)
         d.label(M2, name, bus_x(0, line), 0.2)
 
-    # The upper shield joins the next row's VSS in the grid, so it is a
-    # second VSS piece here.
+    # strap and shields across the site
     d.rect(M4, STRAP_X - STRAP_W / 2, 0, STRAP_X + STRAP_W / 2, PY)
     d.label(M4, "TOP", STRAP_X, 0.3)
     d.rect(M2, 6.0, 0, 8.1, 0.9)
     d.via1(7.04, 0.25)
+
+    # The upper shield joins the next row's VSS in the grid, so it is a
+    # second VSS piece here.
     d.rect(M2, 6.0, 6.0, 8.1, PY)
     d.label(M2, "VSS", 7.04, PY - 0.3)
 
