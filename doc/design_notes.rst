@@ -701,4 +701,6 @@ plate-to-plate load in the MSB unit, and the testmode bench alters a unit's
 MIM by 0.5 % of the whole unit, so each injection is exactly 0.5 % of the
 unit. ``signoff sim signoff/dac.toml step --corner tt`` (schematic
 transistors, LSB sub-array extracted) read 0.211 LSB, with the code-63 and
-whole sub-array weights at 0.98416 and 1.00006 of the unit.
+whole sub-array weights at 0.98416 and 1.00006 of the unit. ``signoff sim
+signoff/dac.toml testmode --corner tt`` on the same netlists read 0.0045 %,
+with every injection read back as 0.50 % of its unit.
