@@ -29,9 +29,19 @@ PARAMS = ROOT / "model" / "ideal.params"
 MODEL_SOURCE = ROOT / "model" / "dac_model.sv"
 ICARUS_BENCH = ROOT / "tests" / "rtl" / "tb_dac_model.sv"
 
-VREFP, VREFN, VCM = 1.1, 0.5, 0.8
-UNIT = 50e-15
-SEGMENT = 64 / 63 * UNIT
+
+
+def ideal_value(name):
+    for line in PARAMS.read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == [name]:
+            return float(fields[1])
+    raise KeyError(name)
+
+
+VREFP, VREFN, VCM = ideal_value("vrefp"), ideal_value("vrefn"), ideal_value("vcm")
+UNIT = ideal_value("c_msb")
+SEGMENT = ideal_value("c_s")
 HOLD, SKIP, AVERAGE = 80, 16, 64
 SETTLED_CYCLES = 60
 
@@ -150,8 +160,10 @@ def test_one_run_is_fast(binary):
     assert time.perf_counter() - start < 2.0
 
 
+# The references are not symmetric about VCM, so that the two sides can be
+# told apart in the differential output.
 NON_IDEAL = {
-    "vrefp": 1.05, "vrefn": 0.55, "vcm": 0.8, "vcmi": 0.35,
+    "vrefp": 1.05, "vrefn": 0.52, "vcm": 0.8, "vcmi": 0.35,
     "c_msb": 53e-15, "c_lsb": 52e-15, "c_term": 51e-15, "c_s": 55e-15, "c_p": 62e-15, "c_f": 3.3e-12,
     "c_top": 40e-15, "c_sum": 30e-15, "a_dc": 3000.0, "v_os": 2e-3,
     "sigma_unit": 9.1e-4, "sigma_s": 9.0e-4, "sigma_f": 1.1e-4,
@@ -163,16 +175,36 @@ def write_params(path, values):
     return path
 
 
-def reference_outputs(values, rows, p_msb, n_msb):
+def file_parts(values, p_msb, n_msb):
+    """Capacitances of both sides with MSB units from an errors file and every other part nominal."""
+    return [
+        {"msb": units / UNIT * values["c_msb"], "lsb": np.full(63, values["c_lsb"]), "term": values["c_term"],
+         "cs": values["c_s"], "cf": values["c_f"]}
+        for units in (p_msb, n_msb)
+    ]
+
+
+def drawn_parts(path):
+    """Capacitances of both sides from the model's element file."""
+    names, values = read_elements(path)
+    table = dict(zip(names, values))
+    return [
+        {"msb": np.array([table[f"{side}_msb{i}"] for i in range(63)]),
+         "lsb": np.array([table[f"{side}_lsb{j}"] for j in range(63)]),
+         "term": table[f"{side}_term"], "cs": table[f"{side}_cs"], "cf": table[f"{side}_cf"]}
+        for side in "pn"
+    ]
+
+
+def reference_outputs(values, rows, parts, previous_sum=None):
     """Every phi2 end, from the six charge and OTA equations solved as one linear system.
 
-    Unknowns: V_BR, V_SUM and V_OUT of the P side, then of the N side.
+    Unknowns: V_BR, V_SUM and V_OUT of the P side, then of the N side. The
+    summing nodes start at VCMI, as after a RAZ, unless given.
     """
     v = values
     vref = (v["vrefp"], v["vrefn"])
-    msb_units = (p_msb, n_msb)
-    lsb_units = np.full(63, v["c_lsb"])
-    previous_sum = [v["vcmi"], v["vcmi"]]
+    previous_sum = [v["vcmi"], v["vcmi"]] if previous_sum is None else list(previous_sum)
     previous_out = [v["vcm"], v["vcm"]]
     outputs = []
     for cycles, code, raz in rows:
@@ -184,26 +216,26 @@ def reference_outputs(values, rows, p_msb, n_msb):
                 previous_out = [v["vcm"], v["vcm"]]
             matrix = np.zeros((6, 6))
             right = np.zeros(6)
-            for side in (0, 1):
+            for side, part in enumerate(parts):
                 br, sm, out = 3 * side, 3 * side + 1, 3 * side + 2
                 b_msb = np.where(np.arange(63) < msb, vref[side], v["vcm"])
                 b_lsb = np.where(np.arange(63) < lsb, vref[side], v["vcm"])
-                lsb_total = lsb_units.sum() + v["c_term"]
-                msb_total = msb_units[side].sum()
+                lsb_total = part["lsb"].sum() + part["term"]
+                msb_total = part["msb"].sum()
 
                 row = 2 * side
-                matrix[row, br] = lsb_total + v["c_s"] + v["c_p"]
+                matrix[row, br] = lsb_total + part["cs"] + v["c_p"]
                 matrix[row, out] = -lsb_total
-                matrix[row, sm] = -v["c_s"]
-                right[row] = (lsb_units * (v["vcmi"] - b_lsb)).sum() + v["c_term"] * (v["vcmi"] - v["vcm"]) \
+                matrix[row, sm] = -part["cs"]
+                right[row] = (part["lsb"] * (v["vcmi"] - b_lsb)).sum() + part["term"] * (v["vcmi"] - v["vcm"]) \
                     + v["c_p"] * v["vcmi"]
 
                 row = 2 * side + 1
-                matrix[row, sm] = msb_total + v["c_s"] + v["c_f"] + v["c_top"] + v["c_sum"]
-                matrix[row, out] = -msb_total - v["c_f"]
-                matrix[row, br] = -v["c_s"]
-                right[row] = (msb_units[side] * (v["vcmi"] - b_msb)).sum() + v["c_top"] * v["vcmi"] \
-                    + v["c_f"] * (previous_sum[side] - previous_out[side]) + v["c_sum"] * previous_sum[side]
+                matrix[row, sm] = msb_total + part["cs"] + part["cf"] + v["c_top"] + v["c_sum"]
+                matrix[row, out] = -msb_total - part["cf"]
+                matrix[row, br] = -part["cs"]
+                right[row] = (part["msb"] * (v["vcmi"] - b_msb)).sum() + v["c_top"] * v["vcmi"] \
+                    + part["cf"] * (previous_sum[side] - previous_out[side]) + v["c_sum"] * previous_sum[side]
 
             # V_OUTP - V_OUTN + A (V_SUMP - V_SUMN) = A V_OS, V_OUTP + V_OUTN = 2 VCM
             matrix[4, [2, 5, 1, 4]] = [1, -1, v["a_dc"], -v["a_dc"]]
@@ -218,22 +250,36 @@ def reference_outputs(values, rows, p_msb, n_msb):
     return np.array(outputs)
 
 
+NON_IDEAL_ROWS = [(3, 0, 1), (5, 4095, 0), (4, 63, 0), (4, 64, 0), (2, 1, 1), (6, 2730, 0), (3, 4032, 1), (4, 127, 0)]
+
+
 def test_non_ideal_parts_follow_the_charge_equations(binary, tmp_path):
     params = write_params(tmp_path / "non_ideal.params", NON_IDEAL)
     weights = np.ones(63)
     weights[[3, 17, 44]] = [1.02, 0.97, 1.01]
     errors = write_errors(tmp_path / "errors.txt", weights, 1 + 0.01 * np.sin(np.arange(63)))
-    p_msb, n_msb = (units / UNIT * NON_IDEAL["c_msb"] for units in read_errors(errors))
+    parts = file_parts(NON_IDEAL, *read_errors(errors))
 
-    rows = [(3, 0, 1), (5, 4095, 0), (4, 63, 0), (4, 64, 0), (2, 1, 1), (6, 2730, 0), (3, 4032, 1), (4, 127, 0)]
-    outputs = run_schedule(params, rows, binary, errors=errors)
-    expected = reference_outputs(NON_IDEAL, rows, p_msb, n_msb)
-    assert np.max(np.abs(outputs - expected)) < 1e-9
+    outputs = run_schedule(params, NON_IDEAL_ROWS, binary, errors=errors)
+    assert np.max(np.abs(outputs - reference_outputs(NON_IDEAL, NON_IDEAL_ROWS, parts))) < 1e-9
 
     # the non-ideal parts must matter at this tolerance
-    ideal = reference_outputs({**NON_IDEAL, "c_p": 0.0, "c_top": 0.0, "c_sum": 0.0, "a_dc": 1e12, "v_os": 0.0},
-                              rows, p_msb, n_msb)
-    assert np.max(np.abs(outputs - ideal)) > 1e-4
+    ideal = {**NON_IDEAL, "c_p": 0.0, "c_top": 0.0, "c_sum": 0.0, "a_dc": 1e12, "v_os": 0.0}
+    assert np.max(np.abs(outputs - reference_outputs(ideal, NON_IDEAL_ROWS, parts))) > 1e-4
+
+
+def test_drawn_parts_follow_the_charge_equations(binary, tmp_path, short_schedule):
+    params = write_params(tmp_path / "non_ideal.params", NON_IDEAL)
+    elements = tmp_path / "elements.txt"
+    schedule, out = short_schedule
+    subprocess.run(
+        [str(binary), f"+params={params}", "+seed=9", "+sigma=0.01", f"+schedule={schedule}", f"+out={out}",
+         f"+elements={elements}"],
+        check=True, capture_output=True,
+    )
+    outputs = run_schedule(params, NON_IDEAL_ROWS, binary, seed=9, sigma=0.01)
+    expected = reference_outputs(NON_IDEAL, NON_IDEAL_ROWS, drawn_parts(elements))
+    assert np.max(np.abs(outputs - expected)) < 1e-9
 
 
 # ------------------------------------------------------------------------------
@@ -289,6 +335,26 @@ def test_two_unequal_units_give_the_inl_at_the_right_codes(binary, tmp_path, fir
     assert result.worst_code // 64 == worst // 64
     assert result.worst_inl == pytest.approx(expected[worst], abs=3e-3)
     assert math.copysign(1, result.worst_inl) == math.copysign(1, first)
+
+
+def test_file_errors_land_on_their_units(binary, tmp_path, short_schedule):
+    p_weights = 1 + 0.001 * np.arange(63)
+    n_weights = 1 - 0.002 * np.arange(63)
+    errors = write_errors(tmp_path / "errors.txt", p_weights, n_weights)
+    elements = tmp_path / "elements.txt"
+    schedule, out = short_schedule
+    subprocess.run(
+        [str(binary), f"+params={PARAMS}", f"+errors={errors}", f"+schedule={schedule}", f"+out={out}",
+         f"+elements={elements}"],
+        check=True, capture_output=True,
+    )
+    names, values = read_elements(elements)
+    p_msb, n_msb = read_errors(errors)
+    assert np.array_equal(values[:63], p_msb)
+    assert np.array_equal(values[129:192], n_msb)
+    assert np.all(values[63:127] == UNIT) and np.all(values[192:256] == UNIT)
+    assert values[127] == values[256] == SEGMENT
+    assert values[128] == values[257] == 64 * UNIT
 
 
 def test_n_side_errors_land_on_the_n_side(binary, tmp_path):
@@ -418,19 +484,40 @@ def test_icarus_and_verilator_draw_the_same(binary, icarus_bench, tmp_path, shor
     assert verilated.read_text() == interpreted.read_text()
 
 
+def standby_rows(icarus_bench, params, *options):
+    plusargs = [f"+params={params}", *options]
+    result = subprocess.run(["vvp", "-n", str(icarus_bench), *plusargs], check=True, capture_output=True, text=True)
+    rows = {"run": [], "standby": [], "released": []}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] in rows:
+            rows[fields[0]].append((float(fields[1]), float(fields[2])))
+    return rows
+
+
 def test_standby_holds_the_outputs_at_vcm(icarus_bench):
-    result = subprocess.run(
-        ["vvp", "-n", str(icarus_bench), f"+params={PARAMS}"], check=True, capture_output=True, text=True
-    )
-    rows = [line.split() for line in result.stdout.splitlines() if line.split()[0] in ("run", "standby", "released")]
+    rows = standby_rows(icarus_bench, PARAMS)
     full_scale = 4095 * LSB_VOLTS
-    runs = [float(p) - float(n) for label, p, n in rows if label == "run"]
-    assert runs[1:] == pytest.approx([full_scale / 2, full_scale * 3 / 4, full_scale * 7 / 8], abs=1e-9)
-    for label, p, n in rows:
-        if label == "standby":
-            assert float(p) == VCM and float(n) == VCM
-    released = [float(p) - float(n) for label, p, n in rows if label == "released"]
+    runs = [p - n for p, n in rows["run"]]
+    assert runs == pytest.approx([0.0, full_scale / 2, full_scale * 3 / 4, full_scale * 7 / 8], abs=1e-9)
+    assert rows["standby"] and all(p == VCM and n == VCM for p, n in rows["standby"])
+    released = [p - n for p, n in rows["released"]]
     assert released == pytest.approx([0.0, full_scale / 2, full_scale * 3 / 4], abs=1e-9)
+
+
+def test_standby_leaves_cf_without_charge(icarus_bench, tmp_path):
+    # With unequal sides and parasitics on the summing nodes, the first phases
+    # after standby depend on Cf holding no charge (V_SUM' = V_OUT' = VCM).
+    params = write_params(tmp_path / "non_ideal.params", NON_IDEAL)
+    elements = tmp_path / "elements.txt"
+    rows = standby_rows(icarus_bench, params, "+seed=4", "+sigma=0.02", f"+elements={elements}")
+    parts = drawn_parts(elements)
+    before = reference_outputs(NON_IDEAL, [(3, 4095, 0)], parts)
+    after = reference_outputs(NON_IDEAL, [(2, 4095, 0)], parts, previous_sum=(NON_IDEAL["vcm"],) * 2)
+    assert [p - n for p, n in rows["run"][1:]] == pytest.approx(list(before), abs=1e-9)
+    assert [p - n for p, n in rows["released"][1:]] == pytest.approx(list(after), abs=1e-9)
+    other = reference_outputs(NON_IDEAL, [(2, 4095, 0)], parts)
+    assert np.max(np.abs(after - other)) > 1e-7
 
 
 def test_dwa_shrinks_the_inl_at_half_a_percent(binary):
