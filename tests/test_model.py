@@ -669,14 +669,24 @@ def test_runner_reports_a_failed_run(binary, tmp_path):
     assert f"{bad}, line 2: file ends before 'vrefn'" in result.stderr
 
 
-def test_runner_prints_the_four_figures(binary):
+def test_runner_prints_the_worst_seed_of_each_set(binary):
     result = subprocess.run(
-        [sys.executable, "-m", "kabdwa.model", "inl", str(PARAMS), "--seeds", "2", "--jobs", "2", "--binary", str(binary)],
+        [sys.executable, "-m", "kabdwa.model", "inl", str(PARAMS), "--seeds", "3", "--jobs", "2", "--binary", str(binary)],
         cwd=ROOT, capture_output=True, text=True,
     )
     assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    lines = result.stdout.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
     assert list(figures) == ["inl_lsb", "inl_dwa_off_lsb", "inl_0p5_lsb", "inl_0p5_dwa_off_lsb"]
-    values = {name: float(value) for name, value in figures.items()}
-    assert all(math.isfinite(value) and value > 0 for value in values.values())
-    assert values["inl_0p5_lsb"] < values["inl_0p5_dwa_off_lsb"]
+
+    sets = {
+        "inl_lsb": (True, None), "inl_dwa_off_lsb": (False, None),
+        "inl_0p5_lsb": (True, 0.005), "inl_0p5_dwa_off_lsb": (False, 0.005),
+    }
+    for name, (dwa, sigma) in sets.items():
+        seeds = [run_inl(Run(params=str(PARAMS), dwa=dwa, seed=seed, sigma=sigma), binary) for seed in (1, 2, 3)]
+        worst = max(seeds, key=lambda seed: abs(seed.worst_inl))
+        assert float(figures[name]) == pytest.approx(abs(worst.worst_inl), abs=1e-6)
+        readable = next(line for line in lines if line.startswith(f"{name}: "))
+        assert f"at code {worst.worst_code}, seed {worst.run.seed} of 1 to 3" in readable
+    assert float(figures["inl_0p5_lsb"]) < float(figures["inl_0p5_dwa_off_lsb"])
