@@ -150,7 +150,9 @@ the design as built.
      - The output is valid 16 cycles after a new code reaches the array;
        averages start then. The model bench must visit codes with unequal
        steps.
-     - Datasheet rule; the model bench is pending.
+     - Datasheet rule; the model's INL mode averages from the seventeenth
+       phi2 end in bit-reversed code order, checked in ``tests/test_model.py``.
+       The model bench is pending.
 
 3. Review of the first landing
 ==============================

@@ -114,8 +114,8 @@ added noise, fixed seed).
 ## Set-up and use
 
 Two commands set everything up on a fresh machine of this kind (Debian with
-ngspice, Icarus Verilog, Yosys, the SKY130 kit under `$PDK_ROOT` and the
-`signoff` command). The first runs the main job, the whole DAC converting
+ngspice, Icarus Verilog, Verilator 5, Yosys, the SKY130 kit under
+`$PDK_ROOT` and the `signoff` command). The first runs the main job, the whole DAC converting
 from power-up at the typical corner; the second runs the tests that CI runs.
 
     make setup run
@@ -123,7 +123,8 @@ from power-up at the typical corner; the second runs the tests that CI runs.
 
 `make setup` installs the Python packages (pytest, NumPy and gdstk from
 PyPI). `make all` builds the logic's co-simulation view, its standard-cell
-netlist and the LSB sub-array's GDS in `build/layout/`;
+netlist, the real-number model's Verilator binary in `build/model/` and the
+LSB sub-array's GDS in `build/layout/`;
 `make layout-picture` renders `doc/lsb_array.png` from it. `make tables
 sizes` and `make switch-sizes` print the device sizes from gm/ID and switch
 tables.
@@ -132,6 +133,81 @@ Two targets run benches outside CI: `make crossings` runs the short benches
 at the crossing corners of `signoff/crossings.toml`, and
 `make testmode-mismatch` runs the testmode bench at tt with mismatch on for
 three seeds (`MISMATCH_JOBS=3` runs them side by side).
+
+## Real-number model
+
+`model/dac_model.sv` takes the digital inputs of dac_core and gives OUTP and
+OUTN as real voltages at the end of each phi2. In every cycle it solves the
+bridge-node and top-node charge equations of each side and the OTA's gain,
+offset and output common mode, in the notation of section II.B of the
+reference paper. Cf keeps its charge from one phi2 to the next, which is the
+DCT filter, and RAZ clears its differential part. Every unit of both sides,
+Cs and Cf carries its own capacitance. Errors are drawn from a named seed
+(splitmix64 and Box-Muller, the same numbers in Icarus and Verilator), read
+from the output of `python3 -m kabdwa.testmode CAPTURE`, or left at zero.
+
+`model/model_bench.sv` runs `dac_logic`, clocked by CLKL, driving the model
+in Verilator with a 500 ns clock. In INL mode it visits all 4096 codes in
+12-bit bit-reversed order of the visit index, 80 cycles each. A code reaches
+the array two CLKL edges after it is applied (code register, then TH
+register), and each code's value is the average of 64 phi2 ends after the
+first 16. In schedule mode the TH lines carry plain thermometer codes from a
+file of `cycles code raz` lines, and every phi2 end is written.
+
+The model reads its parameters from a text file, one `name value` a line in
+SI units, in the order of the table below. `model/ideal.params` holds ideal
+parts, with which each phi2 moves the output exactly half way to
+code x 0.6 V / 4096.
+
+| Name | Quantity | `ideal.params` |
+|---|---|---|
+| `vrefp`, `vrefn`, `vcm` | references (V) | 1.1, 0.5, 0.8 |
+| `vcmi` | OTA input common mode (V) | 0.4 |
+| `c_msb`, `c_lsb`, `c_term` | MSB unit, LSB unit and terminating unit (F) | 50e-15 each |
+| `c_s` | segmentation capacitor Cs (F) | 64/63 x 50e-15 |
+| `c_p` | bridge-node parasitic to VSS (F) | 0 |
+| `c_f` | feedback capacitor Cf (F) | 3.2e-12 |
+| `c_top`, `c_sum` | top-node and summing-node parasitics (F) | 0, 0 |
+| `a_dc` | OTA DC gain | 1e12 |
+| `v_os` | OTA input offset (V) | 0 |
+| `sigma_unit`, `sigma_s`, `sigma_f` | relative 1-sigma mismatch of a unit, Cs and Cf | 9.1e-4, 9.0e-4, 1.1e-4 |
+
+The binary takes the plusargs below. A missing, repeated, unknown,
+out-of-order or garbled entry in any of its files stops the run with a
+message that names the file and line.
+
+| Plusarg | Use |
+|---|---|
+| `+params=FILE` | parameter file, always required |
+| `+seed=N` | draws every element error from seed N (1 or more) |
+| `+sigma=X` | replaces `sigma_unit` and scales `sigma_s` and `sigma_f` by the same factor; needs `+seed` |
+| `+errors=FILE` | MSB unit errors from `kabdwa.testmode`; every other part nominal |
+| `+elements=FILE` | writes every capacitance of both sides |
+| `+inl=FILE +dwa=0` or `+dwa=1` | INL mode, one `code volts` line a code |
+| `+schedule=FILE +out=FILE` | schedule mode, one OUTP - OUTN line a phi2 end |
+
+The model is driven from Python or Make:
+
+    python3 -m kabdwa.model inl model/ideal.params [--sigma 0.005] [--jobs N]
+    python3 -m kabdwa.model schedule FILE --params model/ideal.params
+    make predict CAPTURE=FILE [PARAMS=model/ideal.params]
+    make model-sweep [PARAMS=model/ideal.params] [MODEL_JOBS=N]
+
+The first runs seeds 1 to 30 at the file's unit sigma and at 0.5 %, with DWA
+on and off, and prints `inl_lsb`, `inl_dwa_off_lsb`, `inl_0p5_lsb` and
+`inl_0p5_dwa_off_lsb`, the worst end-point INL of the seeds, each with its
+seed and code. `make predict` feeds the unit errors of a test-mode capture
+to the model with DWA off and prints the INL of every code. A capture holds
+no Cs or LSB-unit weight, so the DWA-on INL, whose remainder is the segment
+error, is not predicted from it. `make model-sweep` writes
+`doc/model_sweep.rst`, the INL against unit sigma from 0.1 to 2 %.
+
+With `model/ideal.params` the four figures were 0.068 LSB (`inl_lsb`, seed
+2, code 63), 0.498 LSB (`inl_dwa_off_lsb`), 0.372 LSB (`inl_0p5_lsb`) and
+2.736 LSB (`inl_0p5_dwa_off_lsb`). These parts are ideal, and the model
+bench will take its parameters from block simulations at each corner. One
+run of the 4096 codes (327,680 cycles after the wake-up) takes 0.4 s on one
+thread, and the 120 runs of the four figures take 47 s.
 
 ## Sign-off
 
@@ -152,13 +228,14 @@ at a review of the specification.
 | `spice/` | One hand-written SPICE subcircuit a block |
 | `layout/` | gdstk script of the LSB sub-array and its picture renderer |
 | `rtl/` | SystemVerilog logic: `dac_logic`, `dwa_encoder` |
+| `model/` | Real-number model, its Verilator bench and the ideal parameter file |
 | `benches/` | ngspice benches of the signoff rows and their post-processing |
-| `kabdwa/` | Python: test-mode capture reading and extraction, linearity |
+| `kabdwa/` | Python: test-mode capture reading and extraction, linearity, model runs |
 | `tools/` | gm/ID and switch tables, sizing scripts, logic build scripts |
-| `mk/` | Make rules of the logic, layout, switches and test mode |
+| `mk/` | Make rules of the logic, layout, switches, test mode and model |
 | `tests/` | pytest tests, the Icarus testbench, smoke decks and planted faults; `tests/cases/` holds generated captures |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
-| `doc/` | Design review, design notes, crossing runs and the layout picture |
+| `doc/` | Design review, design notes, crossing runs, the model's sweep and the layout picture |
 
 ## Run times
 
