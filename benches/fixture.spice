@@ -34,19 +34,22 @@ cload_n outn 0 5p
 * leave it recovering for microseconds. Forcing the outputs instead (.ic)
 * held the summing nodes against the OTA's offset, which ran the released
 * outputs away by tens of mV with mismatch on. settled_start closes the loop
-* in the operating point: bench servos set the summing nodes about VCMI to
-* the output difference less TARGET, and CMC where the CMFB's capacitors
-* hold it in steady state (CMC - VCMC equal to the output common mode less
-* VCM), and put the bridges at VCMI. The operating point then has the output
-* at TARGET, the OTA at its own input offset and Cf charged to match. All
-* are let go at 2 ns.
+* through bench servos: the summing nodes sit about VCMI at the output
+* difference less TARGETV, CMC where the CMFB's capacitors hold it in steady
+* state (CMC - VCMC equal to the output common mode less VCM), and the
+* bridges at VCMI. The operating point is taken with TARGETV at 0, because
+* with the output already apart ngspice's gmin and source stepping failed
+* and the pseudo-transient fallback took 30 s. TARGETV then ramps to target
+* in 20 ns, and everything is let go at 150 ns, inside the first phi1, with
+* the output at target, the OTA at its own offset and Cf charged to match.
 .subckt settled_start SUMP SUMN BRP BRN OUTP OUTN CMC VCMI VCMC target=0
 .model start sw vt=0.5 vh=0 ron=100 roff=1e15
+vtarget TARGETV 0 pwl(0 0 20n {target})
 bcopy   COPY   0 v = v(VCMI)
-bservop SERVOP 0 v = v(VCMI) + (v(OUTP) - v(OUTN) - target) / 2
-bservon SERVON 0 v = v(VCMI) - (v(OUTP) - v(OUTN) - target) / 2
+bservop SERVOP 0 v = v(VCMI) + (v(OUTP) - v(OUTN) - v(TARGETV)) / 2
+bservon SERVON 0 v = v(VCMI) - (v(OUTP) - v(OUTN) - v(TARGETV)) / 2
 bservoc SERVOC 0 v = v(VCMC) + (v(OUTP) + v(OUTN)) / 2 - vcm
-vstart  START  0 pwl(0 1 1n 1 2n 0)
+vstart  START  0 pwl(0 1 149n 1 150n 0)
 sstart_p  SUMP SERVOP START 0 start
 sstart_n  SUMN SERVON START 0 start
 sstart_bp BRP  COPY   START 0 start

@@ -28,8 +28,11 @@ vraz  raz   0 0
 
 xstart xdut.sump xdut.sumn xdut.xlsbp.br xdut.xlsbn.br outp outn xdut.cmc xdut.vcmi xdut.vcmc settled_start target=0.3
 
-* KLU runs a sample in two thirds of the default solver's time.
-.options klu
+* KLU runs a sample in two thirds of the default solver's time. chgtol:
+* a charge floor of 1e-12 C takes a third of the time of the default 1e-14 C
+* and moved the first 12 samples at ss_cold by 0.02 mV at most (design
+* notes 1.13).
+.options klu chgtol=1e-12
 
 .control
 set num_threads=1
