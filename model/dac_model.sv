@@ -19,7 +19,8 @@ module dac_model (
     localparam int SIDES      = 2;
     localparam int P          = 0;
     localparam int N          = 1;
-    localparam int PARAMETERS = 17;
+    localparam int SCALARS    = 17;
+    localparam int PARAMETERS = SCALARS + UNITS;
 
     // ==========================================================================
     // Parameters
@@ -41,6 +42,7 @@ module dac_model (
     real sigma_unit;
     real sigma_s;
     real sigma_f;
+    real lsb_shape [UNITS];
 
     // Capacitances of each side
     real msb_unit         [SIDES][UNITS];
@@ -161,7 +163,8 @@ module dac_model (
             13:      return "v_os";
             14:      return "sigma_unit";
             15:      return "sigma_s";
-            default: return "sigma_f";
+            16:      return "sigma_f";
+            default: return $sformatf("lsb%0d", index - SCALARS);
         endcase
     endfunction
 
@@ -177,7 +180,8 @@ module dac_model (
         case (index)
             0, 1, 2, 3, 4, 5, 6, 7, 9, 12: return 1;
             13:                            return -1;
-            default:                       return 0;
+            8, 10, 11, 14, 15, 16:         return 0;
+            default:                       return 1;
         endcase
     endfunction
 
@@ -246,6 +250,8 @@ module dac_model (
         sigma_unit = values[14];
         sigma_s    = values[15];
         sigma_f    = values[16];
+        for (int j = 0; j < UNITS; j++)
+            lsb_shape[j] = values[SCALARS + j];
     endtask
 
     // ==========================================================================
@@ -284,7 +290,7 @@ module dac_model (
         for (int side = 0; side < SIDES; side++) begin
             for (int i = 0; i < UNITS; i++) begin
                 msb_unit[side][i] = c_msb;
-                lsb_unit[side][i] = c_lsb;
+                lsb_unit[side][i] = c_lsb * lsb_shape[i];
             end
             terminating_unit[side] = c_term;
             segmentation[side]     = c_s;
@@ -301,7 +307,7 @@ module dac_model (
             for (int i = 0; i < UNITS; i++)
                 msb_unit[side][i] = c_msb * (1.0 + unit_sigma * normal());
             for (int j = 0; j < UNITS; j++)
-                lsb_unit[side][j] = c_lsb * (1.0 + unit_sigma * normal());
+                lsb_unit[side][j] = c_lsb * lsb_shape[j] * (1.0 + unit_sigma * normal());
             terminating_unit[side] = c_term * (1.0 + unit_sigma * normal());
             segmentation[side]     = c_s * (1.0 + segment_sigma * normal());
             feedback[side]         = c_f * (1.0 + feedback_sigma * normal());

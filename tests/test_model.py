@@ -167,7 +167,9 @@ NON_IDEAL = {
     "c_msb": 53e-15, "c_lsb": 52e-15, "c_term": 51e-15, "c_s": 55e-15, "c_p": 62e-15, "c_f": 3.3e-12,
     "c_top": 40e-15, "c_sum": 30e-15, "a_dc": 3000.0, "v_os": 2e-3,
     "sigma_unit": 9.1e-4, "sigma_s": 9.0e-4, "sigma_f": 1.1e-4,
+    **{f"lsb{j}": float(1.0 + 0.03 * np.cos(0.7 * j)) for j in range(63)},
 }
+LSB_SHAPE = np.array([NON_IDEAL[f"lsb{j}"] for j in range(63)])
 
 
 def write_params(path, values):
@@ -178,7 +180,7 @@ def write_params(path, values):
 def file_parts(values, p_msb, n_msb):
     """Capacitances of both sides with MSB units from an errors file and every other part nominal."""
     return [
-        {"msb": units / UNIT * values["c_msb"], "lsb": np.full(63, values["c_lsb"]), "term": values["c_term"],
+        {"msb": units / UNIT * values["c_msb"], "lsb": values["c_lsb"] * LSB_SHAPE, "term": values["c_term"],
          "cs": values["c_s"], "cf": values["c_f"]}
         for units in (p_msb, n_msb)
     ]
@@ -565,6 +567,8 @@ PARAMS_FAULTS = {
     "repeated": (lambda lines: lines.insert(line_of(lines, "c_lsb"), "c_lsb 50e-15"), "c_term", "'c_lsb' repeated"),
     "unknown": (lambda lines: lines.insert(line_of(lines, "c_p") - 1, "c_bridge 1e-15"), "c_bridge", "unknown parameter 'c_bridge'"),
     "not positive": (lambda lines: lines.__setitem__(line_of(lines, "a_dc") - 1, "a_dc 0"), "a_dc", "a_dc must be positive"),
+    "unit not positive": (lambda lines: lines.__setitem__(line_of(lines, "lsb17") - 1, "lsb17 0"), "lsb17", "lsb17 must be positive"),
+    "truncated in the units": (lambda lines: lines.__delitem__(slice(line_of(lines, "lsb40") - 1, None)), None, "file ends before 'lsb40'"),
     "negative": (lambda lines: lines.__setitem__(line_of(lines, "c_p") - 1, "c_p -1e-15"), "c_p", "must not be negative"),
     "not a number": (lambda lines: lines.__setitem__(line_of(lines, "v_os") - 1, "v_os nan"), "v_os", "garbled value"),
     "not finite": (lambda lines: lines.__setitem__(line_of(lines, "a_dc") - 1, "a_dc 1e999"), "a_dc", "a_dc is not finite"),

@@ -173,6 +173,7 @@ code x 0.6 V / 4096.
 | `a_dc` | OTA DC gain | 1e12 |
 | `v_os` | OTA input offset (V) | 0 |
 | `sigma_unit`, `sigma_s`, `sigma_f` | relative 1-sigma mismatch of a unit, Cs and Cf | 9.1e-4, 9.0e-4, 1.1e-4 |
+| `lsb0` to `lsb62` | each LSB unit's capacitance as a multiple of `c_lsb` | 1 |
 
 The binary takes the plusargs below. A missing, repeated, unknown,
 out-of-order or garbled entry in any of its files stops the run with a
