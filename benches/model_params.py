@@ -109,6 +109,8 @@ def secant_gain(a_zero, a_middle, a_full, full_scale=0.6):
 def step_readings(path):
     """Charges a volt and bridge swings of the steps of model_caps.sp."""
     time, columns = read_wrdata(path, ["qtop", "qsum", "bridge"])
+    if time[-1] < 1090e-9:
+        raise SimulationError(f"{path}: ends at {time[-1] * 1e9:.0f} ns, before the last reading at 1090 ns")
 
     def at(name, nanoseconds):
         return float(np.interp(nanoseconds * 1e-9, time, columns[name]))
@@ -163,14 +165,22 @@ def array_capacitances(readings, c_input):
     return values
 
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+SCALE = {"t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 def spice_number(text):
-    found = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([a-z]*)", text.lower())
+    """A SPICE number, with its scale suffix; letters after the suffix (a unit) are ignored."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([a-z]*)", text.lower())
     if not found:
         raise ValueError(f"'{text}' is not a number")
-    return float(found.group(1)) * SUFFIX.get(found.group(2)[:1], 1.0)
+    number, letters = float(found.group(1)), found.group(2)
+    if letters.startswith("meg"):
+        return number * 1e6
+    if not letters:
+        return number
+    if letters[0] not in SCALE:
+        raise ValueError(f"'{text}' has no scale that SPICE knows")
+    return number * SCALE[letters[0]]
 
 
 def lsb_shape(netlist, c_lsb, r_top):
@@ -188,6 +198,8 @@ def lsb_shape(netlist, c_lsb, r_top):
     if not begin:
         raise SimulationError(f"{netlist}: no lsb_array subcircuit")
     end = re.search(r"^\.ends\b", text[begin.end():], re.M | re.I)
+    if not end:
+        raise SimulationError(f"{netlist}: lsb_array has no .ends")
     body = text[begin.end():begin.end() + end.start()]
 
     bridge = [0.0] * 63

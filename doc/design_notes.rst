@@ -113,12 +113,14 @@ The step, inl and offset benches started the summing nodes at 0.4 V, while
 VCMI is 0.311 V at ss_cold and 0.514 V at ff_hot, and the step bench changed
 its code 50 ns into the phi2 that it measures. The logic moves TH at the rise
 of CLKL, at the start of phi2. The benches now tie the summing nodes to a
-copy of VCMI in the operating point and let them go at 2 ns (``sum_start``
-in ``benches/fixture.spice``), and the deck-driven codes pass a latch clocked
-by CLKL (``code_latch`` in ``benches/th_drive.spice``). VCMI itself dips by
-about 0.13 V in the first phi1 and recovers over 1 us (step bench at tt,
-extracted LSB sub-array), so a measurement that needs it steady takes its
-operating-point value (``vcmi_held``).
+copy of VCMI in the operating point and let them go at 2 ns, and the
+deck-driven codes pass a latch clocked by CLKL (``code_latch`` in
+``benches/th_drive.spice``). VCMI itself dipped by about 0.13 V in the
+first phi1 and recovered over 1 us (step bench at tt, extracted LSB
+sub-array), so a measurement that needs it steady takes its
+operating-point value (``vcmi_held``). The dip came from the bridge nodes,
+which the start left at 0 V (1.12); ``settled_start`` (1.13) now starts
+them at VCMI too.
 
 1.8 Vectors made before the first analysis
 ------------------------------------------
@@ -220,6 +222,54 @@ against 17 to 18 in CI, inl 4.9 against 18, testmode 8.2 against 27, power
 5.0 against 9.9 and start-up 1.9 to 2.5 against 6.5 to 7.3. The whole
 ``.ci/run`` on a clean clone of commit d41511b took 35 minutes against 54,
 with the figures of the README.
+
+1.12 Bridge nodes at the start of the DCT benches (DR-37)
+---------------------------------------------------------
+
+The first phi2 after the full-scale step of the step bench ended 0.285 LSB
+above its charge-sharing value at ss_cold, with the output flat over the
+last 100 ns of the phase and the step down at -0.003 LSB. Holding code 4095
+for a second cycle, so that no TH edge fell in the measured phi2, left the
+figure unchanged, and moving the step two cycles later cut it to 0.113 LSB.
+The cause was in the bench. The LSB sub-arrays' bridge nodes float in phi2,
+which the operating point is in, so they rested on junction leakage at
+0.5 mV. The first phi1 joined them to VCMI, which fell from 0.299 V to
+0.184 V and was still rising at 50 uV/ns at the end of the phi1 that
+sampled the step, and at 23 uV/ns two cycles later. The P and N arrays,
+sampling 1.1 V and 0.5 V, follow that ramp through different switch
+resistances, so the two sides took different charges: the error followed
+the slope, about 0.0055 LSB for each uV/ns. Started with the bridges at
+VCMI, VCMI moved by less than 1 uV/ns at every sampling instant and the
+same step read -0.032 LSB (ngspice on signoff's step deck at ss_cold,
+commit 16db5cf, extracted LSB sub-array). The benches now start through
+``settled_start`` in ``benches/fixture.spice`` (1.13). In the converter
+the bridges reset with the top plates in every phi1 and VCMI settles well
+inside the 48 cycles of RAZ after a release, so the circuit needs no
+change.
+
+1.13 Settled start of the offset bench (DR-27)
+----------------------------------------------
+
+The offset bench read mismatch samples at ss_cold up to twice their value.
+Its three-point extrapolation of cycles 0 to 2 turned the cold start's
+residue into offset: sample 12 read -12.4 mV in CI against -6.05 mV from
+the same deck run for 11 cycles. A start with the outputs forced to the
+code's value by ``.ic`` did not mend it: the summing nodes were held at
+VCMI until 2 ns while the outputs were already free, so the OTA's own
+offset drove the outputs away by tens of mV in that time and the residue
+was not geometric (ratios of 0.43 and 0.58 where the filter gives 0.49).
+``settled_start`` now closes the loop in the operating point instead. Bench
+servos set the summing nodes about VCMI to the output difference less the
+code's value, and CMC where the CMFB's capacitors hold it in steady state
+(CMC - VCMC equal to the output common mode less VCM), and put the bridges
+at VCMI; all are let go at 2 ns. The operating point then has the output at
+the code's value, the OTA at its own offset and Cf charged to match. On
+sample 12 at ss_cold the phi2 ends of cycles 0 to 9 fell by ratios of 0.49
+to 0.48, and the extrapolation from cycles 0 to 2 read -6.0489 mV against
+-6.0486 mV at cycle 9 (ngspice on signoff's deck, commit 16db5cf). Servoing
+the output common mode to VCM instead, 5 mV away from where the CMFB holds
+it, left a transient that bent the ratios to 0.85 on the nominal circuit.
+
 
 2. Circuits
 ============

@@ -150,9 +150,9 @@ the design as built.
      - The output is valid 16 cycles after a new code reaches the array;
        averages start then. The model bench must visit codes with unequal
        steps.
-     - Datasheet rule; the model's INL mode averages from the seventeenth
-       phi2 end in bit-reversed code order, checked in ``tests/test_model.py``.
-       The model bench is pending.
+     - Datasheet rule; the ``model`` bench averages from the seventeenth
+       phi2 end after each code reaches the array, in bit-reversed code
+       order, checked in ``tests/test_model.py``.
 
 3. Review of the first landing
 ==============================
@@ -264,6 +264,25 @@ fix taken and the bench or run that covers it now.
      - ``segment`` row of ``signoff/lsb_array.toml`` on the extracted
        sub-array at tt, ss_cold and ff_hot; ``inl`` on the extracted
        sub-array.
+
+4. Review of the second landing
+===============================
+
+The corners, start-up, mismatch and drawn LSB sub-array were reviewed by
+reading the netlists, the layout script and the benches, by a clean-clone
+``.ci/run`` and by reruns of the step and offset benches. The findings below
+are those that change what the model reads or what CI costs; each row names
+the fix taken and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - DR-25
      - The segment bench weighed the LSB sub-array against a bare kit MIM,
        but an MSB unit drawn in the same grid carries the same 1.2 fF from
@@ -277,4 +296,77 @@ fix taken and the bench or run that covers it now.
        capacitances as each unit's wire load, and Cs is resized to
        l = 5.16 um.
      - ``segment`` row of ``signoff/lsb_array.toml`` against the drawn unit
-       at tt, ss_cold and ff_hot; ``inl`` at every corner, not yet rerun.
+       at tt, ss_cold and ff_hot; ``inl`` and ``agree`` at every corner.
+   * - DR-27
+     - The offset bench's three-point extrapolation of a cold start turned
+       the slow corner's start-up residue into offset: sample 12 read
+       -12.4 mV at ss_cold against -6.05 mV from the same deck over 11
+       cycles, and the row's ss_cold edge was twice the circuit's.
+     - high
+     - The DCT benches start settled through ``settled_start``: bench servos
+       close the loop in the operating point with the output at the code's
+       value, the OTA at its own offset, Cf charged to match, CMC where the
+       CMFB holds it and the bridges at VCMI, and let go inside the first
+       phi1 (design notes 1.12, 1.13). The charge floor was chosen again on
+       the mended bench: 1e-12 C moved the first 12 samples at ss_cold by
+       0.02 mV at most and takes a third of the time.
+     - ``offset`` at every corner; ``make offset-reference`` (the first 12
+       samples at ss_cold against the default floor and an 11-cycle
+       reference), recorded in design notes 1.13.
+   * - DR-37
+     - The first phi2 after the full-scale step ended 0.285 LSB above its
+       charge-sharing value at ss_cold, with the output flat and the step
+       down at -0.003 LSB.
+     - medium
+     - The cause was the bench: the bridge nodes, floating in the operating
+       point, started near 0 V and dragged VCMI down in the first phi1, and
+       the step was sampled while VCMI was still rising at 50 uV/ns. The
+       benches now start the bridges at VCMI; no circuit change was needed
+       (design notes 1.12).
+     - ``step`` at every corner.
+
+5. Review of the plan for the model and the logic flow
+======================================================
+
+Architecture sections 6 and 7 were reviewed by reading and hand
+calculation, backed by a numpy Monte Carlo of the segmented array and a copy
+of the DWA encoder's arithmetic. The findings below are those of the model;
+the logic flow's come with the logic's own benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-32
+     - At the kit's MIM matching the DWA-off INL of 30 seeds is itself well
+       inside 1 LSB, so the specification's model rows pass with DWA broken
+       or absent, and a unit 10 % too large moves them by only about
+       0.1 LSB.
+     - high
+     - A project row (``model_inl_dwa``) holds the model's INL with DWA at a
+       unit mismatch of 0.5 %, Cs and Cf scaled by area, within 1 LSB; the
+       same seeds without DWA are printed beside it. The circuit fault that
+       moves the model is a Cs slip of 8.7 %, which DWA cannot average.
+     - ``model`` bench rows ``model_inl`` and ``model_inl_dwa``; fault
+       ``cs_digits_swapped`` (fails ``model_inl``).
+   * - DR-33
+     - Icarus cannot run the model bench's 9.8 M cycles a corner, 19.7 M
+       with DWA off beside, in its budget.
+     - high
+     - The model bench runs the logic and the model in Verilator, built
+       without -march=native: about 0.4 s a seed and setting, under a minute
+       for the 120 runs of a corner.
+     - ``model`` bench time in the README.
+   * - DR-36
+     - A test-mode capture holds the 126 MSB unit errors and nothing on Cs
+       or the LSB units, so it cannot predict the DWA-on INL, whose
+       remainder is the segment error.
+     - medium
+     - ``make predict CAPTURE=...`` prints the DWA-off INL of every code and
+       states that the DWA-on INL is not predicted from a capture.
+     - ``tests/test_model.py`` (prediction from an errors file).
