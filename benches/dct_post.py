@@ -19,8 +19,13 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("inl", "offset", "run"):
         raise SystemExit("usage: dct_post.py inl|offset|run")
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    # the offset run converts from cycle 0
-    settled = settled_codes(os.path.join(folder, "dct.txt"), first_cycle=0 if sys.argv[1] == "offset" else 1)
+    # The offset run starts settled and converts from cycle 0. Its residue can
+    # be a few uV, too small for the ratio of two steps to mean anything, so
+    # steps under 10 uV (0.01 mV of a 15 mV row) take the last phi2 end.
+    if sys.argv[1] == "offset":
+        settled = settled_codes(os.path.join(folder, "dct.txt"), first_cycle=0, settled_volts=10e-6)
+    else:
+        settled = settled_codes(os.path.join(folder, "dct.txt"))
 
     if sys.argv[1] == "offset":
         if set(settled) != {2048}:

@@ -8,11 +8,12 @@ from kabdwa.linearity import extrapolated_value
 from kabdwa.waveform import CYCLE_S, WaveformError, cycle_marks, phase_ends, read_wrdata
 
 
-def settled_codes(path, first_cycle=1):
+def settled_codes(path, first_cycle=1, settled_volts=1e-6):
     """Settled differential output of every code held in a run, in volts.
 
     The table holds OUTP, OUTN and CODEV (1 mV a code, valid in the phi1 of
-    the cycle that samples it). Cycles before first_cycle are left out.
+    the cycle that samples it). Cycles before first_cycle are left out, and
+    settled_volts is handed to extrapolated_value.
     """
     time, columns = read_wrdata(path, ["outp", "outn", "codev"])
     last = int(time[-1] / CYCLE_S) - 1
@@ -20,16 +21,17 @@ def settled_codes(path, first_cycle=1):
         raise WaveformError(f"{path}: {last - first_cycle + 1} whole cycles from cycle {first_cycle}, at least 3 needed")
     _, ends = phase_ends(time, columns["outp"] - columns["outn"], first_cycle, last)
     codes = cycle_marks(time, columns["codev"], first_cycle, last)
-    return settled_values(ends, codes, path)
+    return settled_values(ends, codes, path, settled_volts)
 
 
-def settled_values(ends, codes, source):
+def settled_values(ends, codes, source, settled_volts=1e-6):
     """Settled value of every code from the phi2 ends of the cycles that hold it.
 
     ends and codes give one phi2 end and one code a cycle. The value of a
     code is extrapolated from the phi2 ends of three of its cycles: the last
     three for the final code, and otherwise the three before its last,
-    because the next code's TH edge falls inside its last phi2. source names
+    because the next code's TH edge falls inside its last phi2. A code whose
+    two steps are both below settled_volts takes its last value. source names
     the run in errors.
     """
     if len(ends) != len(codes):
@@ -45,7 +47,7 @@ def settled_values(ends, codes, source):
             if code in result:
                 raise WaveformError(f"{source}: code {code} held twice")
             stop = index if final else index - 1
-            result[code] = extrapolated_value(*ends[stop - 3:stop])
+            result[code] = extrapolated_value(*ends[stop - 3:stop], settled_volts=settled_volts)
             begin = index
     return result
 

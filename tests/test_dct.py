@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from kabdwa.dct import edges_in_phase, settled_codes
+from kabdwa.dct import edges_in_phase, settled_codes, settled_values
 from kabdwa.waveform import CYCLE_S, LSB_V, WaveformError
 
 
@@ -102,3 +102,20 @@ def test_edge_in_phase_high_is_counted(tmp_path):
     path = tmp_path / "th.txt"
     th_table(path, [300.5e-9, 1100.5e-9])
     assert edges_in_phase(path, ["th"], "ph1", 1.8) == (1, 2)
+
+
+# offset run that starts within a few uV of its settled value
+
+def test_nearly_settled_steps_take_the_last_end():
+    ends = [1.05829e-3, 1.05834e-3, 1.05939e-3]
+    codes = [2048, 2048, 2048]
+    with pytest.raises(ValueError, match="geometrically"):
+        settled_values(ends, codes, "run")
+    settled = settled_values(ends, codes, "run", settled_volts=10e-6)
+    assert settled == {2048: ends[-1]}
+
+
+def test_geometric_steps_above_the_threshold_are_extrapolated():
+    ends = [0.3 - 80e-6, 0.3 - 40e-6, 0.3 - 20e-6]
+    settled = settled_values(ends, [2048] * 3, "run", settled_volts=10e-6)
+    assert settled[2048] == pytest.approx(0.3, abs=1e-12)
