@@ -253,23 +253,75 @@ change.
 The offset bench read mismatch samples at ss_cold up to twice their value.
 Its three-point extrapolation of cycles 0 to 2 turned the cold start's
 residue into offset: sample 12 read -12.4 mV in CI against -6.05 mV from
-the same deck run for 11 cycles. A start with the outputs forced to the
-code's value by ``.ic`` did not mend it: the summing nodes were held at
-VCMI until 2 ns while the outputs were already free, so the OTA's own
-offset drove the outputs away by tens of mV in that time and the residue
-was not geometric (ratios of 0.43 and 0.58 where the filter gives 0.49).
-``settled_start`` now closes the loop in the operating point instead. Bench
-servos set the summing nodes about VCMI to the output difference less the
-code's value, and CMC where the CMFB's capacitors hold it in steady state
-(CMC - VCMC equal to the output common mode less VCM), and put the bridges
-at VCMI; all are let go at 2 ns. The operating point then has the output at
-the code's value, the OTA at its own offset and Cf charged to match. On
-sample 12 at ss_cold the phi2 ends of cycles 0 to 9 fell by ratios of 0.49
-to 0.48, and the extrapolation from cycles 0 to 2 read -6.0489 mV against
--6.0486 mV at cycle 9 (ngspice on signoff's deck, commit 16db5cf). Servoing
-the output common mode to VCM instead, 5 mV away from where the CMFB holds
-it, left a transient that bent the ratios to 0.85 on the nominal circuit.
+the same deck run for 11 cycles. Two starts were tried before the one kept.
 
+* Outputs forced to the code's value by ``.ic``. The summing nodes were
+  held at VCMI until 2 ns while the outputs were already free, so the OTA's
+  own offset drove the outputs away by tens of mV, and the phi2 ends fell
+  by ratios of 0.43 and 0.58 where the filter gives 0.49.
+* Bench servos closing the loop in the operating point, with the output at
+  the code's value. The offset then settled from cycle 0, but with the
+  output already 0.3 V apart ngspice's gmin and source stepping failed, and
+  its pseudo-transient fallback took 30 s of each sample's 70 s.
+
+``settled_start`` in ``benches/fixture.spice`` takes the operating point with
+the servos at a zero output and ramps them to the code's value in the first
+20 ns. They set the summing nodes about VCMI at the output difference less
+the target, CMC where the CMFB's capacitors hold it in steady state (CMC -
+VCMC equal to the output common mode less VCM), and the bridges at VCMI, and
+let go at 150 ns, inside the first phi1. Servoing the common mode to VCM
+instead, 5 mV from where the CMFB holds it, bent the ratios of the nominal
+circuit to 0.85. The operating point now converges by gmin stepping in
+about 2 s.
+
+With the settled start the residue is the sample's own capacitor errors,
+tens of uV at most. A residue under 10 uV a step (0.01 mV of the 15 mV row)
+is too small for the ratio of two steps to mean anything, so the bench
+takes the last phi2 end there, and extrapolates otherwise. The charge floor
+was chosen again on the mended bench: at 1e-12 C a sample took 17 s against
+46 s at the default 1e-14 C, with eight runs on the machine. The table below
+compares the first 12 samples at ss_cold, the CI deck (3 cycles, 1e-12 C)
+against the same deck at the default floor and against an 11-cycle
+reference at the default floor, extrapolated from cycles 8 to 10 (``make
+offset-reference`` on the tree of commit fc67450, the phi2 ends read again
+by ``dct_post.py`` of commit 66bb14a; schematic with the extracted LSB
+sub-array). The first column gives the figures of the CI run that the
+review of the second landing read, before the repair.
+
+=======  ==========  ==========  =============  =============
+Sample   CI before   CI deck     Default floor  11 cycles
+         (mV)        (mV)        (mV)           (mV)
+=======  ==========  ==========  =============  =============
+1        -6.38       -1.843      -1.828         -1.830
+2        -3.14        2.136       2.148          2.148
+3        -1.14        3.633       3.650          3.651
+4        -2.20        2.127       2.141          2.141
+5         0.06        0.017       0.028          0.029
+6        -2.16        1.476       1.494          1.496
+7         0.50        0.448       0.461          0.464
+8         0.45        1.047       1.059          1.061
+9        -0.23       -0.273      -0.262         -0.257
+10        0.57        0.507       0.525          0.524
+11       -0.79        1.679       1.692          1.692
+12      -12.38       -6.108      -6.087         -6.087
+=======  ==========  ==========  =============  =============
+
+The CI deck reads within 0.021 mV of the reference on every sample, 0.02 mV
+of it from the raised floor, and the three columns give the same mean and
+sigma to 0.02 mV (0.40 and 2.48 mV over these 12 samples).
+
+
+1.14 Charges read back by meas
+------------------------------
+
+The first model parameters put the LSB sub-array's weight 0.13 % below the
+step bench's, and the model missed the transistors by 0.08 LSB at every
+code with the sub-array full. ngspice keeps a ``meas`` result to seven
+digits, and the charge meters of ``benches/model_caps.sp`` sat at 738 V,
+where 1 pF had integrated the operating point's leakage of 0.74 pA through
+its 1e15 ohm DC path, so a 16 fC step was read to 0.6 %. The meters now
+carry that leakage in a 1e12 H inductor and start at 0 V, and
+``model_params.py`` reads the steps from ``wrdata`` at ten digits.
 
 2. Circuits
 ============
@@ -754,3 +806,20 @@ transistors, LSB sub-array extracted) read 0.211 LSB, with the code-63 and
 whole sub-array weights at 0.98416 and 1.00006 of the unit. ``signoff sim
 signoff/dac.toml testmode --corner tt`` on the same netlists read 0.0045 %,
 with every injection read back as 0.50 % of its unit.
+
+4.9 LSB units beside Cs
+-----------------------
+
+With uniform LSB units the model agreed with the transistors within 0.13 to
+0.15 LSB, and the misses sat at codes with the LSB sub-array part full
+(0.06 LSB at l = 20, 0.13 LSB at l = 40, 0.12 LSB at l = 60, model above the
+transistors). The extracted netlist shows why: units 55 and 60, the two
+beside Cs, carry about 0.11 fF from their bottom plates straight to TOP,
+which is Cs's bottom plate, so they weigh 8 % and 13 % of a unit more than
+the others, and every other unit 0.3 % less. The model now takes each LSB
+unit's weight from the extracted wiring (``lsb0`` to ``lsb62``), and agrees
+within 0.013 to 0.019 LSB (``agree`` in the ``.ci/run`` at commit 66bb14a).
+The layout keeps the two units: with DWA off they add 0.08 and 0.13 LSB of
+DNL, which DWA averages, and the segment row counts them in the full
+sub-array's weight.
+

@@ -313,6 +313,17 @@ the fix taken and the bench or run that covers it.
      - ``offset`` at every corner; ``make offset-reference`` (the first 12
        samples at ss_cold against the default floor and an 11-cycle
        reference), recorded in design notes 1.13.
+   * - DR-31
+     - CI took 49 minutes and 268 CPU-minutes on a clean clone with 6 jobs,
+       and the model, agreement and fault runs still had to come, so a
+       2-core machine would have needed about 160 minutes against CI's 120.
+     - high
+     - Offset samples start settled and run 3 cycles at a charge floor of
+       1e-12 C, 0.2 to 0.3 minutes each against 0.7 to 1.1; the agreement
+       bench runs its 16 codes in one deck; the model bench runs in
+       Verilator. ``.ci/run`` prints its wall time and CPU-minutes.
+     - ``.ci/run`` at commit 66bb14a: 21 minutes and 110 CPU-minutes, each
+       bench's time in the README.
    * - DR-37
      - The first phi2 after the full-scale step ended 0.285 LSB above its
        charge-sharing value at ss_cold, with the output flat and the step

@@ -44,31 +44,36 @@ clocked by CLKL, which rises with phi2.
 
 The DAC benches simulate schematic transistors with the drawn LSB sub-array
 extracted from its layout. Every figure in the first table comes from one
-`.ci/run` on a clean clone of commit d41511b (`signoff run
-signoff/dac.toml`, which ended SIGNOFF OPEN with every transistor row met
-and its fault caught), but for the two schematic rows. The specification
-holds settling and INL on extracted transistors, so both are also given on
-the schematic alone (`signoff sim signoff/dac.toml BENCH --corner C
---schematic`): INL at commit d41511b, settling at commit 8f1b63e, with the
-rebuilt OTA but before its RAZ join was widened, which the step bench does
-not exercise.
+`.ci/run` on a clean clone of commit 66bb14a (`signoff run
+signoff/dac.toml`, which ended SIGNOFF OPEN with every row met but the
+logic's five, listed in `signoff/pending`, and both faults caught), but for
+the two schematic rows. Those give settling and INL on the schematic alone
+(`signoff sim signoff/dac.toml step inl --corner C --schematic`, commit
+66bb14a, outside CI). The model rows are figures of the real-number model,
+whose parameters come from each corner's own block simulations (schematic
+blocks and the extracted LSB sub-array).
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Settling after a full-scale step (0.5 LSB), LSB sub-array extracted | 0.201 LSB | 0.285 LSB | 0.015 LSB | step |
-| Settling, schematic | 0.199 LSB | 0.279 LSB | 0.012 LSB | step |
-| INL at 17 codes, DWA off (1.5 LSB), LSB sub-array extracted | 0.150 LSB | 0.130 LSB | 0.187 LSB | inl |
-| INL, schematic | 0.518 LSB | 0.526 LSB | 0.510 LSB | inl |
-| Offset at mid-code, mean and 3 sigma of 30 samples (15 mV) | -6.9 to +7.2 mV | -12.7 to +6.4 mV | -6.9 to +7.1 mV | offset |
-| Whole DAC from power-up, logic acting (8 LSB) | 0.123 LSB | 0.089 LSB | 0.193 LSB | run |
+| Settling after a full-scale step (0.5 LSB), LSB sub-array extracted | 0.051 LSB | 0.046 LSB | 0.078 LSB | step |
+| Settling, schematic | 0.046 LSB | 0.045 LSB | 0.074 LSB | step |
+| INL at 17 codes, DWA off (1.5 LSB), LSB sub-array extracted | 0.149 LSB | 0.138 LSB | 0.172 LSB | inl |
+| INL, schematic | 0.532 LSB | 0.376 LSB | 0.727 LSB | inl |
+| Offset at mid-code, mean and 3 sigma of 30 samples (15 mV) | -6.9 to +7.2 mV | -7.0 to +7.3 mV | -6.9 to +7.2 mV | offset |
+| Whole DAC from power-up, logic acting (8 LSB) | 0.123 LSB | 0.092 LSB | 0.191 LSB | run |
 | Output common mode at ready, from its final value | 2.8 mV | 2.2 mV | 1.1 mV | run |
 | Supply power in conversion (run bench) | 1.22 mW | 0.83 mW | 1.90 mW | run |
-| Power at 2 MS/s (4 mW, tt) | 1.25 mW | | | power |
-| Standby current (2 uA, tt) | 0.025 uA | | | standby |
-| Test-mode recovery (0.1 % of a unit, tt) | 0.0045 % | | | testmode |
-| Loop phase margin (60 deg) | 83.7 deg | 88.9 deg | 79.5 deg | loop |
-| Common-mode loop phase margin (45 deg) | 116.3 deg | 114.5 deg | 116.6 deg | loop |
-| DC loop gain (80 dB budget) | 91.6 dB | 94.5 dB | 87.2 dB | loop |
+| Power at 2 MS/s (4 mW, tt) | 1.26 mW | | | power |
+| Standby current (2 uA, tt) | 0.026 uA | | | standby |
+| Test-mode recovery (0.1 % of a unit, tt) | 0.0014 % | | | testmode |
+| Model INL with DWA, worst of 30 seeds at the kit's matching (1 LSB, stretch 0.5 LSB) | 0.076 LSB | 0.140 LSB | 0.185 LSB | model |
+| Model INL without DWA, same seeds (printed) | 0.691 LSB | 0.628 LSB | 0.770 LSB | model |
+| Model INL with DWA at a unit mismatch of 0.5 % (1 LSB) | 0.356 LSB | 0.442 LSB | 0.460 LSB | model |
+| Model INL without DWA at 0.5 % (printed) | 2.92 LSB | 2.86 LSB | 3.00 LSB | model |
+| Model against the extracted transistors at 16 codes (0.5 LSB) | 0.013 LSB | 0.014 LSB | 0.019 LSB | agree |
+| Loop phase margin (60 deg) | 83.2 deg | 88.3 deg | 79.0 deg | loop |
+| Common-mode loop phase margin (45 deg) | 116.2 deg | 114.3 deg | 116.4 deg | loop |
+| DC loop gain (80 dB budget) | 91.5 dB | 94.4 dB | 87.3 dB | loop |
 | OTA's smallest saturation margin | 150 mV | 127 mV | 159 mV | loop |
 | Start-up of bias, first-stage and output common mode (20 us) | 3.0 us | 5.0 us | 2.5 us | startup |
 | Clock phases' break before make (0.1 ns) | 0.39 ns | 0.80 ns | 0.21 ns | clkgen |
@@ -76,24 +81,35 @@ not exercise.
 Cs is sized for the extracted bridge parasitic of about 62 fF, against an
 extracted MSB unit cell drawn in the same grid (design notes 4.8). The
 schematic sub-array lacks that wiring, so the schematic INL is the larger of
-the two.
-At ss_cold the offset has a mean of -3.2 mV and a sigma of 3.2 mV, against
-0.2 mV and 2.3 mV at tt. The inl, run, testmode, start-up, power and
-standby benches run with a charge floor of 1e-12 C on ngspice's time step;
-against runs at 1e-15 C, the INL and run figures carry about 0.1 LSB of
-numerical scatter at any floor (design notes 1.11).
+the two. The DCT benches start settled, with the bridge nodes and summing
+nodes at VCMI and the loop closed in the operating point (design notes
+1.12, 1.13); the earlier start had read 0.285 LSB of settling error and
+-12.7 mV of offset at ss_cold. At ss_cold the offset has a mean of 0.14 mV
+and a sigma of 2.4 mV, as at the other corners. The offset, inl, run,
+testmode, start-up, power and standby benches run with a charge floor of
+1e-12 C on ngspice's time step (design notes 1.11, 1.13).
 
-Outside CI, the testmode bench read 0.0142 % at ss_cold, where it had read
-2.15 % before the RAZ join was widened, and 0.0031 % at ff_hot (`signoff
-sim`, commit d41511b, `doc/crossings.rst`). Over three mismatch seeds at tt
-it read 0.0011 % at worst (`make testmode-mismatch`, commit d41511b).
+With DWA on, the model's worst INL sits at a segment boundary (code 63 or
+4032), where the residue is the segment error that DWA cannot average. The
+two LSB units beside Cs (units 55 and 60) weigh 8 % and 13 % of a unit more
+than the others through their bottom plates' coupling to Cs's bottom plate
+on TOP; the model carries each LSB unit's weight from the extracted wiring,
+and without it the agreement was 0.15 LSB. `doc/model_sweep.rst` gives the
+model's INL against unit mismatch from 0.1 to 2 % with the typical corner's
+parameters.
 
-The drawn LSB sub-array has its own sign-off, `signoff run
-signoff/lsb_array.toml`, which passed in the same `.ci/run`: zero DRC errors
-in the kit's KLayout deck and Magic's rules, an LVS match, capacitance
-extraction, its segment row (the full sub-array's weight against 63/64 of
-an MSB unit, in LSB of the DAC) within 0.1 LSB at every corner against the
-0.5 LSB allowed, and its layout fault caught.
+Outside CI, the testmode bench read 0.0142 % at ss_cold and 0.0031 % at
+ff_hot (`signoff sim`, commit d41511b, `doc/crossings.rst`), and over three
+mismatch seeds at tt 0.0011 % at worst (`make testmode-mismatch`, commit
+d41511b); both runs predate the settled start.
+
+The drawn LSB sub-array and the MSB unit cell have their own sign-off,
+`signoff run signoff/lsb_array.toml`, which passed in the same `.ci/run`:
+zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match
+for both cells, capacitance extraction, its segment row (the full
+sub-array's weight against 63/64 of the drawn MSB unit, in LSB of the DAC)
+within 0.14 LSB at every corner against the 0.5 LSB allowed, and its layout
+fault caught.
 
 ![LSB sub-array layout](doc/lsb_array.png)
 
@@ -131,10 +147,12 @@ GDS files of the LSB sub-array and the MSB unit cell in `build/layout/`;
 sizes` and `make switch-sizes` print the device sizes from gm/ID and switch
 tables.
 
-Two targets run benches outside CI: `make crossings` runs the short benches
-at the crossing corners of `signoff/crossings.toml`, and
+Three targets run benches outside CI: `make crossings` runs the short
+benches at the crossing corners of `signoff/crossings.toml`,
 `make testmode-mismatch` runs the testmode bench at tt with mismatch on for
-three seeds (`MISMATCH_JOBS=3` runs them side by side).
+three seeds (`MISMATCH_JOBS=3` runs them side by side), and
+`make offset-reference` runs the first 12 offset samples at ss_cold against
+the default charge floor and an 11-cycle reference (`OFFSET_JOBS=4`).
 
 ## Real-number model
 
@@ -159,7 +177,13 @@ file of `cycles code raz` lines, and every phi2 end is written.
 The model reads its parameters from a text file, one `name value` a line in
 SI units, in the order of the table below. `model/ideal.params` holds ideal
 parts, with which each phi2 moves the output exactly half way to
-code x 0.6 V / 4096.
+code x 0.6 V / 4096. The model and agree benches write their own file at
+each corner from block simulations (`benches/model_params.py`): the OTA's
+gain and offset in its held phi2 network (`benches/model_ota.sp`), the
+capacitances by charge on one side of the array as dac_core wires it
+(`benches/model_caps.sp`), and each LSB unit's weight from the extracted
+wiring. `model/typical.params`, written by `make typical-params`, is that
+file at tt.
 
 | Name | Quantity | `ideal.params` |
 |---|---|---|
@@ -191,10 +215,10 @@ message that names the file and line.
 
 The model is driven from Python or Make:
 
-    python3 -m kabdwa.model inl model/ideal.params [--sigma 0.005] [--jobs N]
-    python3 -m kabdwa.model schedule FILE --params model/ideal.params
-    make predict CAPTURE=FILE [PARAMS=model/ideal.params]
-    make model-sweep [PARAMS=model/ideal.params] [MODEL_JOBS=N]
+    python3 -m kabdwa.model inl model/typical.params [--sigma 0.005] [--jobs N]
+    python3 -m kabdwa.model schedule FILE --params model/typical.params
+    make predict CAPTURE=FILE [PARAMS=model/typical.params]
+    make model-sweep [PARAMS=model/typical.params] [MODEL_JOBS=N]
 
 The first runs seeds 1 to 30 at the file's unit sigma and at 0.5 %, with DWA
 on and off, and prints `inl_lsb`, `inl_dwa_off_lsb`, `inl_0p5_lsb` and
@@ -205,12 +229,16 @@ no Cs or LSB-unit weight, so the DWA-on INL, whose remainder is the segment
 error, is not predicted from it. `make model-sweep` writes
 `doc/model_sweep.rst`, the INL against unit sigma from 0.1 to 2 %.
 
-With `model/ideal.params` the four figures were 0.068 LSB (`inl_lsb`, seed
-2, code 63), 0.498 LSB (`inl_dwa_off_lsb`), 0.372 LSB (`inl_0p5_lsb`) and
-2.736 LSB (`inl_0p5_dwa_off_lsb`). These parts are ideal, and the model
-bench will take its parameters from block simulations at each corner. One
-run of the 4096 codes (327,680 cycles after the wake-up) takes 0.4 s on one
-thread, and the 120 runs of the four figures take 47 s.
+The `model` bench of `signoff/dac.toml` runs its parameter simulations and
+then these four figures at each corner; `model_inl_dwa`, a project row,
+holds the INL with DWA at 0.5 %, where a broken DWA would read about
+3 LSB. The `agree` bench runs its own parameter simulations, then
+`benches/agree.sp` on the transistors (16 codes with unequal steps, 5 cycles
+each after a RAZ cycle, DWA off, nominal capacitors) and the model in
+schedule mode through the same cycles, and takes both settled outputs from
+the same phi2 ends. One run of the 4096 codes (327,680 cycles after the
+wake-up) takes 0.4 s on one thread, and the 120 runs of the four figures
+take about 50 s.
 
 ## Sign-off
 
@@ -244,35 +272,36 @@ at a review of the specification.
 
 Every transient bench of the whole DAC uses ngspice's KLU solver, which
 about halves its time with the extracted LSB sub-array; the loop and clkgen
-benches stay on the default solver. The inl, run, testmode, start-up, power
-and standby benches also raise ngspice's charge floor from 1e-14 C to
-1e-12 C, which takes a third of the time points a cycle; the offset and
-step benches keep the default, because the raised floor moved large offsets
-by up to 0.5 mV (design notes 1.11). The table gives each run's wall time on
-one thread in the `.ci/run` at commit d41511b, with five runs side by side
-on an 8-core, 24 GB machine.
+benches stay on the default solver. The offset, inl, run, testmode,
+start-up, power and standby benches also raise ngspice's charge floor from
+1e-14 C to 1e-12 C, which takes a third of the time points a cycle (design
+notes 1.11, 1.13). The table gives each run's wall time on one thread in the
+`.ci/run` at commit 66bb14a, with six runs side by side on an 8-core, 24 GB
+machine.
 
 | Bench | Run time | Runs in CI |
 |---|---|---|
-| step | 1.6 min | 3 corners |
-| inl | 4.8 to 5.0 min | 3 corners |
-| offset | 0.7 to 1.1 min a sample, 78 min in all | 30 samples at 3 corners |
-| power | 4.8 min | tt |
-| standby | 4.8 min | tt |
-| testmode | 9.6 min | tt |
-| run | 5.4 to 7.5 min | 3 corners |
-| loop | 1.4 to 2.4 min | 3 corners |
-| startup | 2.9 to 3.7 min | 3 corners |
-| clkgen | 1.9 to 2.3 min | 3 corners |
+| step | 1.3 min | 3 corners, and 3 more for its fault |
+| inl | 3.3 to 3.7 min | 3 corners |
+| offset | 0.2 to 0.3 min a sample, 23 min in all | 30 samples at 3 corners |
+| power | 4.5 min | tt |
+| standby | 4.3 min | tt |
+| testmode | 7.2 min | tt |
+| model | 1.2 to 2.4 min | 3 corners, and 3 more for its fault |
+| agree | 3.8 to 4.9 min | 3 corners |
+| run | 3.8 to 5.0 min | 3 corners |
+| loop | 1.1 to 1.6 min | 3 corners |
+| startup | 1.8 to 2.4 min | 3 corners |
+| clkgen | 1.3 to 1.6 min | 3 corners |
 
-The whole `.ci/run` took 35 minutes, within the 45 allowed but over the 30
-aimed at: 1.6 minutes of set-up, tests, build and the LSB sub-array's
-sign-off, then 33.6 minutes of `signoff run signoff/dac.toml`, its fault
-included, with nothing else on the machine. CI sets its job count from the
-available memory, since the power and standby benches hold about 8 GB each
-for the logic's 1,187 standard cells (5 jobs on a 24 GB machine). signoff
-starts its runs in the order of the specification's rows, so the 90 offset
-samples, the largest share of the time, run before the testmode run, which
-starts at 20 minutes. A second `.ci/run`, on a clean clone of commit
-66c2096, whose circuits and benches are those of d41511b, also ran alone
-and took 38 minutes, with the same figures.
+The whole `.ci/run` took 21 minutes and 110 CPU-minutes (user and system
+time of all its processes), within the 45 minutes allowed and the 30 aimed
+at, with nothing else on the machine: about 2 minutes of set-up, tests,
+build and the LSB sub-array's sign-off, then `signoff run signoff/dac.toml`,
+its two faults included. An offset sample took 0.2 to 0.3 minutes against
+0.7 to 1.1 in the CI run at commit d41511b, mostly from the raised charge
+floor (design notes 1.13). CI sets
+its job count from the available memory, since the power and standby
+benches hold about 8 GB each for the logic's 1,187 standard cells (6 jobs
+here), and never above the core count, so a 2-core machine runs 2 jobs and
+needs about an hour for the same 110 CPU-minutes.
