@@ -58,8 +58,8 @@ sstart_c  CMC  SERVOC START 0 start
 .ends settled_start
 
 * operating-point VCMI
-* VCMI moves by some millivolts while a bench's code changes, so a bench that
-* needs it steady takes HELD, its operating-point value.
+* VCMI moves within each phase as the top plates and bridges reset to it, so
+* a bench that needs it steady takes HELD, its operating-point value.
 .subckt vcmi_held VCMI HELD
 .model sample sw vt=0.5 vh=0 ron=100 roff=1e15
 bcopy COPY 0 v = v(VCMI)
