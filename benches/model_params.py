@@ -20,6 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from kabdwa.waveform import read_wrdata  # noqa: E402
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -208,14 +209,14 @@ def lsb_shape(netlist, c_lsb, r_top):
         fields = line.split()
         if len(fields) < 4 or not fields[0].lower().startswith("c"):
             continue
-        nodes = {fields[1].lower(), fields[2].lower()}
-        for unit in range(63):
-            if f"b{unit}" in nodes:
-                other = (nodes - {f"b{unit}"}).pop() if len(nodes) == 2 else ""
-                if other == "br":
-                    bridge[unit] += spice_number(fields[3])
-                elif other == "top":
-                    top[unit] += spice_number(fields[3])
+        for node, other in ((fields[1].lower(), fields[2].lower()), (fields[2].lower(), fields[1].lower())):
+            unit = re.fullmatch(r"b(\d+)", node)
+            if not unit or int(unit.group(1)) >= 63:
+                continue
+            if other == "br":
+                bridge[int(unit.group(1))] += spice_number(fields[3])
+            elif other == "top":
+                top[int(unit.group(1))] += spice_number(fields[3])
     mean_bridge = sum(bridge) / 63
     mean_top = sum(top) / 63
     return [1.0 + ((bridge[unit] - mean_bridge) + (top[unit] - mean_top) / r_top) / c_lsb for unit in range(63)]
