@@ -303,5 +303,8 @@ its two faults included. An offset sample took 0.2 to 0.3 minutes against
 floor (design notes 1.13). CI sets
 its job count from the available memory, since the power and standby
 benches hold about 8 GB each for the logic's 1,187 standard cells (6 jobs
-here), and never above the core count, so a 2-core machine runs 2 jobs and
-needs about an hour for the same 110 CPU-minutes.
+here), and never above the core count. A second `.ci/run`, on a clean clone
+of commit c1b6f56, whose circuits and benches are those of 66bb14a, had
+100 MB less free memory, ran 5 jobs and took 31 minutes and 140
+CPU-minutes, with the same figures. A 2-core machine runs 2 jobs and needs
+about 55 to 70 minutes for the same work, inside CI's 120.
