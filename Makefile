@@ -39,4 +39,4 @@ clean:
 # Python packages for the tests, the bench scripts and the layout; the EDA
 # tools and the kit come with the machine.
 setup:
-	python3 -m pip install --quiet --no-cache-dir --root-user-action=ignore pytest numpy gdstk==1.0.2
+	python3 -m pip install --quiet --no-cache-dir --root-user-action=ignore pytest numpy gdstk==1.0.2 matplotlib==3.11.2
