@@ -539,6 +539,27 @@ moves only their common mode. After the change the testmode bench read
 0.0142 % at ss_cold and 0.0044 % at ff_hot (``signoff sim`` at commit
 b4d7627), and 0.0044 % at tt in CI.
 
+2.15 Noise of a test-mode capture
+---------------------------------
+
+The plan counted about 4,000 captures a unit for 0.1 % at 3 sigma from the
+kT/C of the array alone, some 49 uV differential a capture. The noise
+estimate (``make noise`` at commit abb0e3c, schematic with the extracted LSB
+sub-array) reads 148 uV a capture at tt, 134 uV at ss_cold and 169 uV at
+ff_hot, and the OTA gives all but about 30 uV of it. With DCT the array and
+Cf both sit between the summing node and the output, so the OTA's noise gain
+is close to 1 and its bandwidth is the loop's (unity gain near 20 MHz, an
+equivalent noise bandwidth of about 55 MHz). Its white noise of about
+19 nV/sqrt(Hz) at the output integrates to some 140 uV. Most
+of it comes from the folding NMOS sinks, the output stage and the input pair.
+The OTA's 1/f noise, 7 uV/sqrt(Hz) at 1 Hz, is not reduced by averaging a
+block of captures of one unit, so a unit's capture is now interleaved with a
+baseline capture in the next cycle, and the difference rejects it. The
+count is then 64,000 pairs a unit at tt and 86,000 at ff_hot, 8 to 11 s of
+tester time for all 126 units, and the datasheet gives that figure. Lower
+noise needs a band limit on the loop or a larger input pair and folding
+sink, which no row asks for.
+
 3. Logic
 ========
 
