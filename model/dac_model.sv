@@ -320,6 +320,7 @@ module dac_model (
 
     // The file holds the MSB unit errors as the test-mode extractor prints
     // them, each relative to its own side's mean, for example 'p5 = +0.5012 %'.
+    // Lines starting with '#' are comments.
     task automatic read_errors(input string path);
         int    file;
         int    line_number;
@@ -327,6 +328,7 @@ module dac_model (
         int    side;
         int    index;
         string line;
+        string first;
         string expected;
         real   percent;
 
@@ -339,6 +341,9 @@ module dac_model (
         while ($fgets(line, file) > 0) begin
             line_number++;
             split_line(line);
+            first = tokens[0];
+            if (token_count > 0 && first[0] == "#")
+                continue;
             if (next == SIDES * UNITS) begin
                 if (token_count == 3 && tokens[0] == "error_pct" && tokens[1] == "=" && is_number(tokens[2])) begin
                     next++;
