@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# logic.mk  -  dac_logic testbench, co-simulation and cell views
+# logic.mk  -  dac_logic benches, co-simulation and cell views
 # ------------------------------------------------------------------------------
 
 LOGIC_BUILD      := $(BUILD)/logic
@@ -8,7 +8,7 @@ LOGIC_PDK        := $(or $(PDK_ROOT),/opt/pdk)
 LOGIC_CELL_SPICE := $(LOGIC_PDK)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC_PYTHON     := $(or $(PYTHON_EXE),python3)
 
-.PHONY: logic-test logic-cosim logic-smoke logic-cells logic-cells-smoke
+.PHONY: logic-test logic-bench logic-reset logic-cosim logic-smoke logic-cells logic-cells-smoke
 
 # ==============================================================================
 # RTL testbench
@@ -19,6 +19,15 @@ $(LOGIC_BUILD)/tb_dac_logic.vvp: $(LOGIC_RTL) tests/rtl/tb_dac_logic.sv
 
 logic-test: $(LOGIC_BUILD)/tb_dac_logic.vvp
 	vvp -n -N $<
+
+# ==============================================================================
+# Logic bench around the model and reset test
+# ==============================================================================
+logic-bench:
+	python3 benches/logic_rtl.py bench
+
+logic-reset:
+	python3 benches/logic_rtl.py reset
 
 # ==============================================================================
 # Co-simulation view for d_cosim

@@ -36,7 +36,7 @@ module tb_dac_logic;
             passed++;
         end else begin
             failed++;
-            $display("FAIL at %0t ns: %s", $time, what);
+            $display("FAIL at %0t: %s", $time, what);
         end
     endtask
 
@@ -140,6 +140,7 @@ module tb_dac_logic;
     int          units [5] = '{0, 5, 57, 62, 63};
 
     initial begin
+        $timeformat(-9, 0, " ns", 0);
 
         // Reset, no clock yet
         #10;
