@@ -240,6 +240,53 @@ the same phi2 ends. One run of the 4096 codes (327,680 cycles after the
 wake-up) takes 0.4 s on one thread, and the 120 runs of the four figures
 take about 50 s.
 
+## Logic
+
+`dac_logic` registers the code and the test-mode inputs on the rising edge of
+CLKL and drives TH, SEL and RAZ from a second register, so a code reaches the
+array two CLKL edges after it is applied. Two Icarus benches of
+`signoff/dac.toml` judge it, both run by `benches/logic_rtl.py` (`make
+logic-bench`, `make logic-reset`). `make logic-test` runs the RTL's own
+port-level testbench.
+
+The logic bench (`tests/rtl/tb_logic_bench.sv`) runs the RTL, clocked by
+CLKL, driving the real-number model with `model/ideal.params`. It runs once
+with nominal capacitors and once with the distinct MSB unit errors of
+`tests/cases/unit_errors.txt`, and its figure `failures` counts the failed
+checks of both runs. The checks are listed in the table below.
+
+| Check | Judged on | Limit |
+|---|---|---|
+| 120 random codes (seed 35) and 16 directed codes (0, 4095, 63, 64, steps both ways), 20 cycles each, DWA on and off | output, from the 17th phi2 end after the code reaches the array | 0.25 LSB |
+| Unit use over every 63 successive samples of one code, 8 codes held 126 cycles, DWA on | TH_MSB and TH_LSB | each unit used exactly as often as the code asks |
+| Test mode, each unit of both sides and the baseline (unit 63), random codes, DWA requested | one TH_MSB bit, TH_LSB empty, SEL_P and SEL_N, RAZ high, pointers at unit 0 afterwards | exact |
+| Test mode with the unit errors | output against 0.3 V x C / K of the requested unit and side | 0.1 uV |
+| Wake-up after reset and after standby, clock stopped before and after STBY | RAZ falls at CLKL edge 50 after release (two synchroniser edges, then 48 cycles), ready 16 edges later | exact |
+| The same wake-ups | output, from the 17th phi2 end after RAZ | 0.25 LSB |
+
+The unit errors are at least 0.05 % apart, so a reading from the wrong unit
+or the wrong side differs by more than 1 uV and fails.
+
+The reset test (`tests/rtl/tb_logic_reset.sv`) first confirms that every
+output is unknown before reset, holds reset for four cycles, then drives
+random codes, DWA, test-mode and standby inputs for 400 cycles. Its figure
+`unknown_outputs` counts the output bits that are x or z after each clock
+edge and each standby change. The script refuses RTL that holds an initial
+value.
+
+At commit 9f2c789, `signoff sim signoff/dac.toml logic --corner tt` gave
+failures = 0 over 18,176 checks in 9 s, and `signoff sim signoff/dac.toml
+reset --corner tt` gave unknown_outputs = 0 over 832 samples in 1 s. Each
+planted logic bug in `tests/faults/` fails the logic bench, as the table
+below shows for the same commit. The first is the [[fault]] entry of the
+logic_bench row.
+
+| Patch | Failed checks |
+|---|---|
+| `dwa_wrap_64.patch` (DWA pointer modulo 64) | 5,326 |
+| `test_side_inverted.patch` (test-mode side select inverted) | 761 |
+| `raz_one_short.patch` (RAZ one cycle short) | 8 |
+
 ## Sign-off
 
 The project needs the `signoff` command (`signoff help`). CI runs
@@ -264,7 +311,7 @@ at a review of the specification.
 | `kabdwa/` | Python: test-mode capture reading and extraction, linearity, model runs |
 | `tools/` | gm/ID and switch tables, sizing scripts, logic build scripts |
 | `mk/` | Make rules of the logic, layout, switches, test mode and model |
-| `tests/` | pytest tests, the Icarus testbench, smoke decks and planted faults; `tests/cases/` holds generated captures |
+| `tests/` | pytest tests, the Icarus testbenches, smoke decks and planted faults; `tests/cases/` holds generated captures and unit errors |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
 | `doc/` | Design review, design notes, crossing runs, the model's sweep and the layout picture |
 
