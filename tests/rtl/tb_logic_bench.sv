@@ -18,12 +18,13 @@ module tb_logic_bench;
     localparam int  SYNC_EDGES    = 2;
     localparam int  RAZ_CYCLES    = 48;
 
-    // One capacitor in test mode moves the output by 0.3 V x C / K. With the
-    // parts of model/ideal.params, Cf, Cs and the LSB sub-array together add
-    // 65 Cu to the side's MSB units in K, so an ideal unit reads 0.3 V / 128.
-    localparam real UNIT_SWING_V = 0.3;
-    localparam real FIXED_UNITS  = 65.0;
-    localparam real TEST_TOL_V   = 0.1e-6;
+    // One capacitor C in test mode moves the output by 0.3 V x C / K, 0.3 V
+    // being VREFP - VCM or VCM - VREFN. With the parts of model/ideal.params,
+    // K holds the side's MSB units, Cf (64 Cu) and Cs in series with the LSB
+    // sub-array (1 Cu), so an ideal unit reads 0.3 V / 128.
+    localparam real UNIT_SWING_V     = 0.3;
+    localparam real FIXED_UNITS      = 65.0;
+    localparam real TEST_TOLERANCE_V = 0.1e-6;
 
     // ==========================================================================
     // Logic and model
@@ -182,7 +183,7 @@ module tb_logic_bench;
                 if (gap < closest)
                     closest = gap;
             end
-        check(closest > 2.0 * TEST_TOL_V,
+        check(closest > 2.0 * TEST_TOLERANCE_V,
               $sformatf("error file: two units read within %.3e V of each other", closest));
     endtask
 
@@ -300,7 +301,7 @@ module tb_logic_bench;
         int  latest = -1;
         int  side;
         int  unit;
-        real reading;
+        real difference;
 
         dwa_en  = 1'b1;
         test_en = 1'b1;
@@ -328,8 +329,8 @@ module tb_logic_bench;
                     if (latest >= 3) begin
                         side    = sides[latest - 3];
                         unit    = units[latest - 3];
-                        reading = vout() - unit_reading(side, unit);
-                        check(reading <= TEST_TOL_V && reading >= -TEST_TOL_V,
+                        difference = vout() - unit_reading(side, unit);
+                        check(difference <= TEST_TOLERANCE_V && difference >= -TEST_TOLERANCE_V,
                               $sformatf("%s: side %0d unit %0d: read %.9f mV, expected %.9f mV",
                                         label, side, unit, vout() * 1e3, unit_reading(side, unit) * 1e3));
                     end
