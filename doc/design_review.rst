@@ -341,8 +341,8 @@ the fix taken and the bench or run that covers it.
 
 Architecture sections 6 and 7 were reviewed by reading and hand
 calculation, backed by a numpy Monte Carlo of the segmented array and a copy
-of the DWA encoder's arithmetic. The findings below are those of the model;
-the logic flow's come with the logic's own benches.
+of the DWA encoder's arithmetic. The findings below are those of the model
+and of the logic's benches; the logic flow's come with the flow.
 
 .. list-table::
    :header-rows: 1
@@ -373,6 +373,21 @@ the logic flow's come with the logic's own benches.
        without -march=native: about 0.4 s a seed and setting, under a minute
        for the 120 runs of a corner.
      - ``model`` bench time in the README.
+   * - DR-35
+     - A DWA pointer that wraps at 64 instead of 63 still uses every unit
+       within one of each other over 63 samples, and with ideal capacitors
+       one unit on either side reads the same 2.34 mV, so a use count
+       "within one" and a test-mode check on the output alone miss both
+       slips.
+     - medium
+     - The logic bench counts each unit's use over every 63 samples of one
+       code and requires exact equality. Its test-mode run gives every MSB
+       unit of both sides a distinct error from ``tests/cases/unit_errors.txt``
+       and matches each reading to the requested unit and side; the port
+       checks stay.
+     - ``logic`` bench row ``logic_bench``; fault ``dwa_wrap_64`` (fails
+       ``logic_bench``); ``tests/test_logic_bench.py`` with the inverted side
+       select and the short RAZ as well.
    * - DR-36
      - A test-mode capture holds the 126 MSB unit errors and nothing on Cs
        or the LSB units, so it cannot predict the DWA-on INL, whose
