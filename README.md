@@ -274,8 +274,8 @@ random codes, DWA, test-mode and standby inputs for 400 cycles. Its figure
 edge and each standby change. The script refuses RTL that holds an initial
 value.
 
-At commit 9f2c789, `signoff sim signoff/dac.toml logic --corner tt` gave
-failures = 0 over 18,176 checks in 9 s, and `signoff sim signoff/dac.toml
+At commit 9e5d76e, `signoff sim signoff/dac.toml logic --corner tt` gave
+failures = 0 over 18,176 checks in 11 s, and `signoff sim signoff/dac.toml
 reset --corner tt` gave unknown_outputs = 0 over 832 samples in 1 s. Each
 planted logic bug in `tests/faults/` fails the logic bench, as the table
 below shows for the same commit. The first is the [[fault]] entry of the
