@@ -8,7 +8,9 @@
 * held 5 cycles each from cycle 70; dct_post.py extrapolates each one's
 * settled output and compares it, less code 0's, with code x 1 LSB. CODEV
 * (1 mV a code) marks the cycles in which the array samples each code. Four
-* TH lines are checked against phi1: none may move while it is high.
+* TH lines are checked against phi1: none may move while it is high. The
+* lowest top-node and bridge-node voltages of both sides from power-up are
+* printed (min_top_v, min_bridge_v).
 * Schematic transistors, with the drawn LSB sub-array extracted. The 48 RAZ
 * cycles that the logic imposes set its 95 cycles, which take about
 * 5 minutes a corner on one thread (design notes 1.11).
@@ -77,6 +79,7 @@ cload_n outn 0 5p
 .control
 set num_threads=1
 save v(outp) v(outn) v(codev) v(raz) v(ready) v(thm0) v(thm40) v(thl0) v(thl21) v(xdut.ph1) v(vdd) i(vdd)
+save v(xdut.topp) v(xdut.topn) v(xdut.xlsbp.br) v(xdut.xlsbn.br)
 tran 20n 47520n
 wrdata dct.txt v(outp) v(outn) v(codev)
 wrdata th.txt v(thm0) v(thm40) v(thl0) v(thl21) v(xdut.ph1)
@@ -100,5 +103,15 @@ meas tran supply_current avg i(vdd) from=$&conversion_from to=47500n
 meas tran supply_volts find v(vdd) at=47500n
 let conversion_power = -supply_current * supply_volts * 1000
 echo "conversion_power_mw = $&conversion_power"
+
+* lowest top and bridge nodes from power-up, which must stay above VSS - 0.2 V
+meas tran min_topp_v min v(xdut.topp)
+meas tran min_topn_v min v(xdut.topn)
+meas tran min_bridgep_v min v(xdut.xlsbp.br)
+meas tran min_bridgen_v min v(xdut.xlsbn.br)
+let low_top = min(min_topp_v, min_topn_v)
+let low_bridge = min(min_bridgep_v, min_bridgen_v)
+echo "min_top_v = $&low_top"
+echo "min_bridge_v = $&low_bridge"
 .endc
 .end

@@ -8,7 +8,9 @@
 * (Q_A + Cf V_prev) / (C_A + Cf), from the output simulated at the end of the
 * phi1 before it. Cu and Cf are read from the MSB sub-array and Cf array. The
 * LSB sub-array may be the extracted block, whose devices have no schematic
-* names, so its weights are measured on a second instance, xlsbm.
+* names, so its weights are measured on a second instance, xlsbm. The
+* lowest voltage of each side's top node and bridge node over the run is
+* printed (min_top_v, min_bridge_v).
 
 .include benches/fixture.spice
 
@@ -57,7 +59,7 @@ xstart xdut.sump xdut.sumn xdut.xlsbp.br xdut.xlsbn.br outp outn xdut.cmc xdut.v
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(qtop)
+save v(outp) v(outn) v(qtop) v(xdut.topp) v(xdut.topn) v(xdut.xlsbp.br) v(xdut.xlsbn.br)
 tran 20n 1.55u
 
 * ends of phi1 (previous output) and phi2, cycles 1 and 2
@@ -103,5 +105,15 @@ echo "settle_up_lsb = $&up_lsb"
 echo "settle_down_lsb = $&down_lsb"
 let cm = max(abs((p2 + n2) / 2 - 0.8), abs((p4 + n4) / 2 - 0.8)) * 1000
 echo "out_cm_error_mv = $&cm"
+
+* lowest top and bridge nodes, which must stay above VSS - 0.2 V
+meas tran min_topp_v min v(xdut.topp)
+meas tran min_topn_v min v(xdut.topn)
+meas tran min_bridgep_v min v(xdut.xlsbp.br)
+meas tran min_bridgen_v min v(xdut.xlsbn.br)
+let low_top = min(min_topp_v, min_topn_v)
+let low_bridge = min(min_bridgep_v, min_bridgen_v)
+echo "min_top_v = $&low_top"
+echo "min_bridge_v = $&low_bridge"
 .endc
 .end
