@@ -323,6 +323,22 @@ its 1e15 ohm DC path, so a 16 fC step was read to 0.6 %. The meters now
 carry that leakage in a 1e12 H inductor and start at 0 V, and
 ``model_params.py`` reads the steps from ``wrdata`` at ten digits.
 
+1.15 Loop gain read on one half (DR-26)
+---------------------------------------
+
+The loop bench now takes its operating point at code 0 and at code 4095,
+where a differential tie on the summing nodes, searched with CMC, holds the
+outputs at 1.1 V and 0.5 V. At code 4095 the differential loop gain read
+20 dB at 1 Hz with its phase turned by 180 degrees, while the operating
+point itself gave 91.6 dB at tt (0.6 V between the outputs for 15.8 uV
+between the summing nodes). The bench applied Tian's formula to the P half
+of each injection pair. Away from code 0 the OTA is unbalanced, so a
+differential injection also moves the output common mode, which the CMFB
+holds only above the corner of CMC's DC tie, and the P half carried that
+swing. Each mode is now read from half the difference or the mean of the
+two halves. At code 0 the figures are unchanged in their fourth digit, and
+at code 4095 the gain at 1 Hz reads 90.9 dB at tt.
+
 2. Circuits
 ============
 
@@ -538,6 +554,58 @@ channel charge goes equally to both first-stage outputs when RAZ ends, so it
 moves only their common mode. After the change the testmode bench read
 0.0142 % at ss_cold and 0.0044 % at ff_hot (``signoff sim`` at commit
 b4d7627), and 0.0044 % at tt in CI.
+
+2.15 Line gates after phi2d (DR-28)
+-----------------------------------
+
+The clkgen bench now holds the lines of every sub-array's line gate (ER and
+ERB on the P side, EC and ECB on the N side with SEL_N low) against PH2D and
+PH2DB. The drawn LSB sub-array's ERB reached 80 % of VDD 0.02 ns after PH2D
+had risen through 20 % at tt and at ss_cold, and only 0.04 ns before it at
+ff_hot, against the row's 0.1 ns, while the schematic MSB sub-arrays' lines
+broke 0.46 to 1.28 ns ahead. ERB is the line gate's NAND output, whose
+0.42 um pull-up drives the 21 um PMOS of the VREF gate, and in the drawn
+block it carries 21 fF of extracted wiring as well. The two long-channel
+inverters that delay PH2D now have L = 0.8 um instead of 0.5 um, so phi2d
+starts about 0.3 ns later than before and ends as much later, while phi1d
+still waits for PH2DB. The table gives the margins after the change
+(``signoff sim signoff/dac.toml clkgen --corner C``, commit ef46440,
+extracted LSB sub-array).
+
+=======  ==============  ===========================  ============================
+Corner   Phase pairs     Line gates on after phi2d    Line gates off before phi2d
+=======  ==============  ===========================  ============================
+tt       0.33 ns         0.54 ns                      0.28 ns
+ss_cold  0.75 ns         1.09 ns                      0.36 ns
+ff_hot   0.21 ns         0.36 ns                      0.29 ns
+=======  ==============  ===========================  ============================
+
+Phi2 and phi1d each lose 0.3 ns of their 248 ns. The step bench read
+0.046 LSB at ss_cold and 0.078 LSB at ff_hot after the change, as before.
+
+2.16 Top and bridge nodes after a standby release (DR-29)
+---------------------------------------------------------
+
+*Open.* The run bench now prints the lowest top-node and bridge-node
+voltages. The bridge nodes reach -0.287 V at tt, -0.370 V at ss_cold and
+-0.283 V at ff_hot, and the top nodes -0.202, -0.331 and -0.133 V, all
+within a few microseconds of the standby release at 2 us, both sides alike.
+The step bench, which starts settled, stays above VSS at every corner.
+Saved waveforms of the first 6 us at ss_cold, from a copy of the run deck
+made for this note and not kept, show the cause. Standby leaves Cf with no
+charge, so in the first phi1 after the release the summing nodes follow the
+outputs up to about 0.78 V, above the input range of the PMOS pair. The
+first phi2 then drives the outputs to about 50 mV, the bottom plates follow
+them down from VCM, and the top and bridge nodes fall below VSS. CMC, which
+standby leaves at VSS, rises by about 0.3 V/us, and the nodes stay below
+-0.2 V until the output common mode has recovered.
+
+Two NMOS from the summing nodes to VCMI, gated with the RAZ switches, were
+tried. The top nodes then stayed above -0.13 V, but the bridge nodes fell
+to -0.40 V at tt and -0.43 V at ss_cold (run bench, schematic with the
+extracted LSB sub-array), so the change was not kept. A fix has to keep the
+bottom plates from following the outputs while the output common mode is
+still low, for example by holding the phases until CMC has come up.
 
 3. Logic
 ========

@@ -336,6 +336,82 @@ the fix taken and the bench or run that covers it.
        (design notes 1.12).
      - ``step`` at every corner.
 
+The same review found four benches that held less than their rows named.
+The table below gives each with the bench that now covers it and its
+figures.
+Every figure comes from ``signoff sim signoff/dac.toml BENCH --corner C``
+with the drawn LSB sub-array extracted, on the circuits and benches of the
+commit named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-26
+     - The loop bench's operating point was at zero differential output, so
+       its gain (94.5 dB at ss_cold) and smallest saturation margin (127 mV)
+       were for no swing, while at full scale OUTP is about 1.1 V and OUTN
+       0.5 V.
+     - medium
+     - The bench reads the loop at code 0 and at code 4095, where a
+       differential tie searched with CMC holds the outputs at the code's
+       value, and its rows take the worse point. Each mode is read from both
+       halves of the probe, since the P half alone read the common-mode
+       swing at code 4095 (design notes 1.15). At code 4095 the loop gain is
+       90.9, 93.7 and 86.7 dB, the phase margin 84.4, 88.7 and 79.7 deg and
+       the smallest saturation margin 150, 127 and 153 mV at tt, ss_cold and
+       ff_hot, the first-stage loads' as at code 0. The output devices keep
+       at least 350 mV at ss_cold.
+     - ``loop`` at every corner (rows ``loop_pm`` and ``cmfb_pm``, figures
+       ``zero_*`` and ``full_*``).
+   * - DR-28
+     - The non-overlap row was measured at the clock generator's outputs,
+       while the reference lines are switched one NAND and one inverter
+       later. Measured, the drawn LSB sub-array's ERB turned off 0.02 ns
+       after PH2D made at tt and ss_cold, against the row's 0.1 ns.
+     - low
+     - The clkgen bench holds every sub-array's line-gate lines against PH2D
+       and PH2DB, and the row takes the smallest margin. The PH2D delay
+       inverters have L = 0.8 um (design notes 2.15), and the line gates
+       break 0.28, 0.36 and 0.29 ns ahead at tt, ss_cold and ff_hot.
+     - ``clkgen`` row ``nonoverlap`` at every corner.
+   * - DR-29
+     - No bench watched the bridge node. Measured, the top and bridge nodes
+       fall well below VSS in the first microseconds after a standby
+       release at every corner, since Cf holds no charge and the summing
+       nodes follow the outputs above the input pair's range (design notes
+       2.16).
+     - low
+     - *Open.* The step and run benches print the lowest top and bridge
+       node of both sides. In the step bench they stay above VSS (top
+       0.233, 0.161 and 0.348 V, bridge 0.122, 0.061 and 0.214 V at tt,
+       ss_cold and ff_hot). In the run bench the bridge nodes reach
+       -0.287, -0.370 and -0.283 V and the top nodes -0.202, -0.331 and
+       -0.133 V at tt, ss_cold and ff_hot, below VSS - 0.2 V. Holding the
+       summing nodes at VCMI during RAZ was tried and took the bridges to
+       -0.40 V at tt and -0.43 V at ss_cold, so it was not kept.
+     - ``step`` at every corner and ``run`` at every corner (printed
+       figures ``min_top_v`` and ``min_bridge_v``); listed in
+       ``signoff/pending``.
+   * - DR-30
+     - The 1 ms supply ramp had not been run on the rebuilt OTA, only the
+       1 us ramp and a standby release.
+     - medium
+     - A project row, ``startup_slow_ramp``, runs dac_core through a 1 ms
+       ramp with the clock held in phi2 and then 20 us with the clock
+       running. It judges the bias current and the first-stage common mode
+       from VDD within 1 % of final and the output common mode from the
+       first clock edge, and reads 1.0, 0.5 and 1.0 us at tt, ss_cold and ff_hot.
+       While the clock is held the output common mode sits 150 to 200 mV
+       below VCM, and it is back within 20 mV one cycle after the clock
+       starts.
+     - ``slowramp`` at every corner.
+
 5. Review of the plan for the model and the logic flow
 ======================================================
 
