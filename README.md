@@ -71,12 +71,32 @@ blocks and the extracted LSB sub-array).
 | Model INL with DWA at a unit mismatch of 0.5 % (1 LSB) | 0.356 LSB | 0.442 LSB | 0.460 LSB | model |
 | Model INL without DWA at 0.5 % (printed) | 2.92 LSB | 2.86 LSB | 3.00 LSB | model |
 | Model against the extracted transistors at 16 codes (0.5 LSB) | 0.013 LSB | 0.014 LSB | 0.019 LSB | agree |
-| Loop phase margin (60 deg) | 83.2 deg | 88.3 deg | 79.0 deg | loop |
-| Common-mode loop phase margin (45 deg) | 116.2 deg | 114.3 deg | 116.4 deg | loop |
-| DC loop gain (80 dB budget) | 91.5 dB | 94.4 dB | 87.3 dB | loop |
-| OTA's smallest saturation margin | 150 mV | 127 mV | 159 mV | loop |
 | Start-up of bias, first-stage and output common mode (20 us) | 3.0 us | 5.0 us | 2.5 us | startup |
-| Clock phases' break before make (0.1 ns) | 0.39 ns | 0.80 ns | 0.21 ns | clkgen |
+
+The rows below come from `signoff sim signoff/dac.toml BENCH --corner C`
+on the circuits and benches of commit ce230ef (LSB sub-array extracted),
+outside CI. The loop rows are the worse of codes 0 and 4095, and the
+clkgen row includes the line gates against phi2d (design notes 1.15, 2.15).
+
+| Row (limit) | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Loop phase margin (60 deg) | 83.6 deg | 88.7 deg | 79.5 deg | loop |
+| Common-mode loop phase margin (45 deg) | 116.3 deg | 114.5 deg | 116.6 deg | loop |
+| DC loop gain (80 dB budget) | 90.9 dB | 93.7 dB | 86.7 dB | loop |
+| OTA's smallest saturation margin | 150 mV | 127 mV | 153 mV | loop |
+| Break before make of the phases and line gates (0.1 ns) | 0.28 ns | 0.36 ns | 0.21 ns | clkgen |
+| Start-up after a 1 ms ramp with the clock held (20 us) | 1.0 us | 0.5 us | 1.0 us | slowramp |
+| Settling after a full-scale step (0.5 LSB) | 0.051 LSB | 0.046 LSB | 0.078 LSB | step |
+| Lowest top node, step bench (printed) | 0.233 V | 0.161 V | 0.348 V | step |
+| Lowest bridge node, step bench (printed) | 0.122 V | 0.061 V | 0.214 V | step |
+| Lowest top node, run bench (printed) | -0.202 V | -0.331 V | -0.133 V | run |
+| Lowest bridge node, run bench (printed) | -0.287 V | -0.370 V | -0.283 V | run |
+
+The run bench's top and bridge nodes fall below VSS - 0.2 V in the first
+microseconds after a standby release, which is open (design notes 2.16,
+`signoff/pending`). The same runs read the whole DAC within 0.124,
+0.106 and 0.191 LSB (8 LSB) and the output common mode at ready 3.9, 2.3
+and 6.6 mV from its final value at tt, ss_cold and ff_hot.
 
 Cs is sized for the extracted bridge parasitic of about 62 fF, against an
 extracted MSB unit cell drawn in the same grid (design notes 4.8). The
@@ -290,8 +310,9 @@ machine.
 | model | 1.2 to 2.4 min | 3 corners, and 3 more for its fault |
 | agree | 3.8 to 4.9 min | 3 corners |
 | run | 3.8 to 5.0 min | 3 corners |
-| loop | 1.1 to 1.6 min | 3 corners |
+| loop | 1.1 to 1.6 min; 2.7 to 4.1 min with both operating points (outside CI, three runs side by side) | 3 corners |
 | startup | 1.8 to 2.4 min | 3 corners |
+| slowramp | 1.7 to 2.3 min (outside CI, three runs side by side) | 3 corners |
 | clkgen | 1.3 to 1.6 min | 3 corners |
 
 The whole `.ci/run` took 21 minutes and 110 CPU-minutes (user and system
