@@ -609,6 +609,28 @@ windows, the supply current falls from 25.1 nA (4 to 8 us) to 22.8 nA (16 to
 20 us), so the current has not settled by 12 us and the 12 to 20 us window
 stays.
 
+3.6 Slow corner of the flow
+---------------------------
+
+The first flow runs took ss_100C_1v60 as the slow Liberty view, as the
+stock flow's own designs do. At 1.60 V the kit's cells are slower cold: the
+clock-to-output delay of dfrtp_1 is about 4 % longer in ss_n40C_1v60, so the
+hot view did not bound the ss_cold corner (-20 C, 1.62 V). The flow now
+times ss_n40C_1v60 and ff_n40C_1v95, both outside the operating range, and
+the setup slack moved from 17.33 ns to 16.97 ns.
+
+3.7 Output pins on one edge
+---------------------------
+
+In a square block at 40 % utilisation the pin placer packed the 130 output
+pins into the right half of the top edge, with the output registers crowded
+below them. Detailed routing began with 1,385 violations and took 3.8
+minutes of a 5.1-minute run. The block is now twice as wide as it is tall,
+at 30 % utilisation and a placement density of 0.45, with output pins at
+least three tracks apart, and the whole run takes 3.5 to 4.7 minutes on 4
+threads. Detailed routing still begins with 1,100 to 1,250 violations, mostly
+met1 shorts in the encoders, and clears them in five iterations.
+
 4. Layout
 =========
 
