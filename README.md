@@ -240,6 +240,64 @@ the same phi2 ends. One run of the 4096 codes (327,680 cycles after the
 wake-up) takes 0.4 s on one thread, and the 120 runs of the four figures
 take about 50 s.
 
+## Logic
+
+`dac_logic` registers the code, keeps one DWA pointer and thermometer
+encoder per sub-array (`dwa_encoder`), selects a single unit in test mode and
+holds RAZ for 48 cycles after reset and standby. It is clocked by CLKL,
+which rises with phi2, and TH, SEL and RAZ must settle within 20 ns of that
+edge (DR-34, design notes 2.3).
+
+`make flow` (`flow/run.sh`) takes the RTL through the stock OpenROAD flow for
+sky130hd, with `flow/config.mk` and `flow/dac_logic.sdc`. Yosys reads the
+SystemVerilog through slang. The flow repairs the slow (ss_n40C_1v60) and
+fast (ff_n40C_1v95) Liberty corners together, with a 5 % derate early and
+late on cells and nets, and repairs timing once the clock tree is built,
+against the propagated tree. Every run starts from an empty `build/flow`,
+and nothing is written under the flow's own folder. The script then times
+the routed block at both corners with the flow's extracted parasitics
+(`flow/figures.tcl`), counts the detailed-route DRC, antenna and unrouted-net
+violations, and prints the figures of the `flow` bench. A missing report or
+any failed step stops it with no figure.
+
+The SDC gives the interface below.
+
+| Port | Constraint |
+|---|---|
+| `clk` (CLKL) | 500 ns period, 0.2 ns transition, 0.25 ns setup and 0.1 ns hold uncertainty |
+| `code`, `dwa_en`, `test_en`, `test_side`, `test_unit` | input delay 5 ns (min) to 250 ns (max) from CLKL, 1 ns transition |
+| `rst_n`, `stby` | asynchronous set of every register, released through the hold synchroniser; false path |
+| `th_msb`, `th_lsb`, `sel_p`, `sel_n`, `raz`, `ready` | output delay 0 ns (min) and 480 ns (max), 5 fF load |
+
+The routed block gave the figures below (`signoff sim signoff/dac.toml
+flow`, 4 threads, with other work on the machine).
+
+| Figure | Value |
+|---|---|
+| Worst setup slack, both corners (0 ns at least) | 16.97 ns, at `sel_n`, slow corner |
+| Worst hold slack, both corners (0 ns at least) | 0.113 ns, fast corner |
+| Routing, antenna and unrouted-net violations (none allowed) | 0 |
+| Die | 268.9 x 136.5 um, 39 % of the core filled |
+| Cells | 1,405, besides taps and fill |
+| Run time | 3.5 to 4.7 min wall, 7 to 10 CPU-minutes, 0.8 GB peak |
+
+`make flow-picture` draws `doc/logic_layout.png` from the routed GDS with
+KLayout's Python module. The outputs leave by the top edge, towards the
+arrays, and the inputs by the bottom edge.
+
+![Routed logic](doc/logic_layout.png)
+
+The power and standby benches keep the Yosys netlist of
+`tools/synth_logic.tcl` (1,187 cells) rather than the flow's routed one
+(1,405 cells, of which 130 are output buffers, 23 input buffers, 109
+fanout buffers and 32 clock-tree buffers and loads). The cells that the
+flow adds cost about 13 uW of clock-tree power at 2 MS/s and 1.6 nW of
+leakage at tt (OpenROAD's and Liberty's estimates), against 1.26 mW measured
+and 4 mW allowed, and 0.026 uA measured and 2 uA allowed in standby. Each
+standard-cell run already holds about 8 GB, which sets CI's job count, and
+18 % more cells would add some 1.4 GB to each. The flow's netlist would also
+tie both transistor benches to a flow run, while benches share no results.
+
 ## Sign-off
 
 The project needs the `signoff` command (`signoff help`). CI runs
@@ -263,7 +321,8 @@ at a review of the specification.
 | `benches/` | ngspice benches of the signoff rows and their post-processing |
 | `kabdwa/` | Python: test-mode capture reading and extraction, linearity, model runs |
 | `tools/` | gm/ID and switch tables, sizing scripts, logic build scripts |
-| `mk/` | Make rules of the logic, layout, switches, test mode and model |
+| `flow/` | Stock OpenROAD flow of the logic: configuration, SDC, post-tree repair and figures |
+| `mk/` | Make rules of the logic, its flow, layout, switches, test mode and model |
 | `tests/` | pytest tests, the Icarus testbench, smoke decks and planted faults; `tests/cases/` holds generated captures |
 | `signoff/` | Sign-off configurations, locked limits and the pending list |
 | `doc/` | Design review, design notes, crossing runs, the model's sweep and the layout picture |
