@@ -57,8 +57,12 @@ set hold  [worst min]
 # ==============================================================================
 # Detailed-route DRC, one "violation type" entry each
 set stream [open [need $reports/5_route_drc.rpt]]
-set drc [regexp -all -line {^\s*violation type:} [read $stream]]
+set text [read $stream]
 close $stream
+set drc [regexp -all -nocase -line {^\s*violation type:} $text]
+if {$drc == 0 && [string trim $text] ne ""} {
+    error "unread lines in 5_route_drc.rpt"
+}
 
 set antenna [check_antennas -report_file $reports/final_antennas.log]
 if {![string is integer -strict $antenna]} {
