@@ -417,8 +417,8 @@ commit named in the README.
 
 Architecture sections 6 and 7 were reviewed by reading and hand
 calculation, backed by a numpy Monte Carlo of the segmented array and a copy
-of the DWA encoder's arithmetic. The findings below are those of the model
-and of the logic's benches; the logic flow's come with the flow.
+of the DWA encoder's arithmetic. The findings below are those of the model,
+the logic's benches and the logic's flow.
 
 .. list-table::
    :header-rows: 1
@@ -449,6 +449,20 @@ and of the logic's benches; the logic flow's come with the flow.
        without -march=native: about 0.4 s a seed and setting, under a minute
        for the 120 runs of a corner.
      - ``model`` bench time in the README.
+   * - DR-34
+     - An SDC that asks TH, SEL and RAZ only to settle within phi2 accepts
+       an edge a few nanoseconds before phi2 ends, while a TH edge kicks the
+       output by some 3.5 mV (about 30 fC into 8.5 pF) that needs most of
+       phi2 to settle, so the flow's slack would say nothing.
+     - medium
+     - ``flow/dac_logic.sdc`` puts an output delay of 480 ns on every output
+       against CLKL at 500 ns, so TH, SEL and RAZ settle within 20 ns of
+       CLKL rising, clock tree, register and output buffer included, at the
+       slow and fast corners with a 5 % derate. The worst setup slack is
+       16.97 ns at ``sel_n``, slow corner; the datasheet gives the same
+       20 ns.
+     - ``flow`` bench rows ``logic_setup``, ``logic_hold`` and
+       ``logic_route``.
    * - DR-35
      - A DWA pointer that wraps at 64 instead of 63 still uses every unit
        within one of each other over 63 samples, and with ideal capacitors
