@@ -408,6 +408,9 @@ foreach code 0 4095
   let pdm_low = pdm[0]
   print pdm_low
   if $code = 0
+    let gain_db_curve = db(mdm)
+    let phase_deg_curve = pdm
+    wrdata loop.txt gain_db_curve phase_deg_curve
     echo "zero_pm_deg = $&pm_deg"
     echo "zero_cm_pm_deg = $&cm_pm_deg"
     echo "zero_gain_db = $&gain_db"

@@ -104,6 +104,9 @@ linearize v(outp) v(outn) v(vcm) v(xdut.xota.xa) v(xdut.xota.xb) @m.xdut.xbias.x
 let ib_t = abs(@m.xdut.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 let cm1_t = (v(xdut.xota.xa) + v(xdut.xota.xb))/2
 let ocm_t = (v(outp) + v(outn))/2 - v(vcm)
+let bias_ua = ib_t
+let ocm_v = (v(outp) + v(outn))/2
+wrdata startup.txt bias_ua ocm_v
 let tv = time
 let dt = tv[1] - tv[0]
 

@@ -61,6 +61,8 @@ xstart xdut.sump xdut.sumn xdut.xlsbp.br xdut.xlsbn.br outp outn xdut.cmc xdut.v
 set num_threads=1
 save v(outp) v(outn) v(qtop) v(xdut.topp) v(xdut.topn) v(xdut.xlsbp.br) v(xdut.xlsbn.br)
 tran 20n 1.55u
+let vout = v(outp) - v(outn)
+wrdata step.txt vout
 
 * ends of phi1 (previous output) and phi2, cycles 1 and 2
 meas tran p1 find v(outp) at=748n

@@ -143,11 +143,25 @@ ranges, and the testmode bench at ss_cold and ff_hot and with mismatch on;
 `doc/crossings.rst` gives those runs.
 
 Test-mode captures are read by `python3 -m kabdwa.testmode CAPTURE`. In a
-noiseless simulation one capture a unit recovers its error; on silicon the
-kT/C noise of about 49 uV differential a capture needs about 4,000 averaged
-captures a unit for 0.1 % at 3 sigma on one unit, and about 7,900 for the
-worst of all 126 units to stay within 0.1 % (extractor tests with 49 uV of
-added noise, fixed seed).
+noiseless simulation one capture a unit recovers its error. On silicon each
+capture carries noise, which `make noise` estimates from .noise and kT/C
+(`doc/noise.csv`, written at commit abb0e3c, schematic transistors with the
+extracted LSB sub-array), because ngspice has no periodic noise analysis.
+The OTA's noise in the phi2 network dominates the kT/C of the resets (design
+notes 2.17). The table gives the estimate.
+
+| Noise, differential, rms | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| One sample | 147 uV | 132 uV | 167 uV |
+| Mean of 64 samples | 38 uV | 36 uV | 42 uV |
+| One test-mode capture | 148 uV | 134 uV | 169 uV |
+| Capture of a unit less the next baseline capture | 200 uV | 179 uV | 229 uV |
+
+A unit's capture interleaved with a baseline capture rejects the OTA's 1/f
+noise, and 64,000 such pairs a unit at tt (86,000 at ff_hot) hold its error
+within 0.1 % at 3 sigma, 8 to 11 s of tester time for the 126 units. The
+extractor's own tests add 49 uV of noise a capture (fixed seed), the kT/C
+figure of the plan, and are not a noise figure of the circuit.
 
 ## Set-up and use
 
