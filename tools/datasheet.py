@@ -373,6 +373,7 @@ host and the logic must keep.
 | CLKL | rises with phi2; clocks the logic |
 | Code latency | the code is sampled at a CLKL rising edge and reaches the array at the next one |
 | Output settling | half way a cycle; valid 16 cycles after the code reaches the array |
+| code, dwa_en and test inputs | changed between 5 ns and 250 ns after CLKL rising |
 | TH, SEL and RAZ | settled within 20 ns of CLKL rising, buffers and wiring included |
 | RAZ after reset or standby release | 48 cycles (24 us) |
 | Output valid after reset or standby release | 16 cycles after RAZ ends (ready rises) |
