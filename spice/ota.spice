@@ -144,4 +144,11 @@ xrzi_p rz RZB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 xraz  xa RZB xb VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrazn xa rz  xb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* The first-stage outputs also join cm1 during the reset. After a standby
+* release the load current lifts xa and xb while the sense capacitors carry
+* only a third of that step onto cm1, and the first stage overshot to
+* 1.5 V and held the outputs at VSS for 3 us. In operation xa, xb and cm1
+* sit within a few millivolts of each other, so the join moves nothing then.
+xrzc  xa rz  cm1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .ends ota
