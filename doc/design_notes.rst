@@ -586,26 +586,74 @@ Phi2 and phi1d each lose 0.3 ns of their 248 ns. The step bench read
 2.16 Top and bridge nodes after a standby release (DR-29)
 ---------------------------------------------------------
 
-*Open.* The run bench now prints the lowest top-node and bridge-node
-voltages. The bridge nodes reach -0.287 V at tt, -0.370 V at ss_cold and
--0.283 V at ff_hot, and the top nodes -0.202, -0.331 and -0.133 V, all
-within a few microseconds of the standby release at 2 us, both sides alike.
-The step bench, which starts settled, stays above VSS at every corner.
-Saved waveforms of the first 6 us at ss_cold, from a copy of the run deck
-made for this note and not kept, show the cause. Standby leaves Cf with no
-charge, so in the first phi1 after the release the summing nodes follow the
-outputs up to about 0.78 V, above the input range of the PMOS pair. The
-first phi2 then drives the outputs to about 50 mV, the bottom plates follow
-them down from VCM, and the top and bridge nodes fall below VSS. CMC, which
-standby leaves at VSS, rises by about 0.3 V/us, and the nodes stay below
--0.2 V until the output common mode has recovered.
+The run bench prints the lowest top-node and bridge-node voltages of both
+sides, and neither may fall below VSS - 0.2 V. The bridge nodes reached
+-0.287 V at tt, -0.370 V at ss_cold and -0.283 V at ff_hot, and the top
+nodes -0.202, -0.331 and -0.133 V, within a few microseconds of the standby
+release at 2 us (run bench at commit ce230ef, schematic with the extracted
+LSB sub-array). The step bench, which starts settled, stays above VSS.
 
-Two NMOS from the summing nodes to VCMI, gated with the RAZ switches, were
-tried. The top nodes then stayed above -0.13 V, but the bridge nodes fell
-to -0.40 V at tt and -0.43 V at ss_cold (run bench, schematic with the
-extracted LSB sub-array), so the change was not kept. A fix has to keep the
-bottom plates from following the outputs while the output common mode is
-still low, for example by holding the phases until CMC has come up.
+Waveforms of the first 8 us after the release at ss_cold, saved from a
+copy of the run deck that was not kept, show the cause. Standby holds the
+first-stage outputs, cm1, the outputs and CMC at VSS. At the release the
+first-stage loads lift xa and xb, while the sense capacitors carry only
+about a third of that step onto cm1 against the sinks' gate capacitance, so
+by the end of the first phi1 the first stage stood at 0.83 V and rose to
+1.5 V in the next 250 ns. The output drivers then held both outputs near
+20 mV for 3 us, until the Miller capacitors had discharged. Cf leaves
+standby with no charge, and RAZ resets it only differentially, so nothing
+set the common mode of the summing nodes either. While the top and bridge
+nodes float in phi2 they move with the output common mode, so every phi2
+that took the bottom plates from VCM down to the low outputs took those
+nodes from VCMI (0.30 V at ss_cold) below VSS. The output common mode
+came within 20 mV of VCM only at 7.3 us.
+
+The fix restores the operating point in every reset phase (RAZ and phi1).
+In dac_core a pair of NMOS takes the summing nodes to VCMI and a pair of
+low-threshold transmission gates takes the outputs to VCM, driven from the
+cf_array's RZB through a local inverter. In the OTA a 1 um low-threshold
+NMOS joins the first-stage outputs to cm1 during the same phase, so the
+first stage leaves each reset at its own equilibrium with the input pair
+in range. Once RAZ has ended none of these switches closes again. In test
+mode they close in every phi1, where the nodes already sit at these levels
+in operation, so the capture is unchanged. After the release at ss_cold
+the output common mode now stays between 0.62 and 1.03 V and is within
+20 mV of VCM from 4.3 us, against 7.3 us before (scratch copy below).
+
+The attempts are listed in the table below. Figures marked as scratch
+come from a copy of the run deck cut to 10 us with more nodes saved, run at
+ss_cold with ``signoff sim`` on the same schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Change
+     - Result
+     - Outcome
+   * - Summing nodes to VCMI through an NMOS each, gated with the RAZ
+       switches
+     - Top nodes above -0.13 V, bridge nodes -0.40 V at tt and -0.43 V
+       at ss_cold (run bench)
+     - Dropped. The outputs were still driven low by the first stage.
+   * - First stage joined to cm1 during the reset, and summing nodes to
+       VCMI through two 1 um NMOS in series (RAZ, PH1) a side
+     - Top -0.148 V, bridge -0.191 V at ss_cold (scratch)
+     - Dropped, 9 mV inside the limit. In the first phi1 the outputs rose
+       to 1.1 V and took the summing nodes out of the input range, so the
+       first stage was reset with the pair cut and overshot in phi2 once
+       the pair came back on.
+   * - As above with 4 um NMOS
+     - Top -0.201 V, bridge -0.152 V at ss_cold (scratch)
+     - Dropped. The summing nodes pulled VCMI, a 40 kohm line, up to
+       0.62 V, and the outputs still fell to 50 mV in the first phi2.
+   * - As above with a single 4 um NMOS a side on a local RZ, and the
+       outputs taken to VCM in the same phase
+     - No node below VSS - 0.03 V at any corner (run bench, commit 8bfafbc)
+     - Kept.
+
+The figures of the kept change are given with the other runs in the design
+review (DR-29).
 
 2.17 Noise of a test-mode capture
 ---------------------------------
