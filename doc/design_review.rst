@@ -382,22 +382,27 @@ commit named in the README.
      - ``clkgen`` row ``nonoverlap`` at every corner.
    * - DR-29
      - No bench watched the bridge node. Measured, the top and bridge nodes
-       fall well below VSS in the first microseconds after a standby
-       release at every corner, since Cf holds no charge and the summing
-       nodes follow the outputs above the input pair's range (design notes
-       2.16).
+       fell well below VSS in the first microseconds after a standby
+       release at every corner. The first stage overshot at the release
+       and held the outputs near VSS, and with Cf holding no charge nothing
+       set the summing nodes' common mode, so each phi2 took the floating
+       nodes down with the outputs (design notes 2.16).
      - low
-     - *Open.* The step and run benches print the lowest top and bridge
-       node of both sides. In the step bench they stay above VSS (top
-       0.233, 0.161 and 0.348 V, bridge 0.122, 0.061 and 0.214 V at tt,
-       ss_cold and ff_hot). In the run bench the bridge nodes reach
-       -0.287, -0.370 and -0.283 V and the top nodes -0.202, -0.331 and
-       -0.133 V at tt, ss_cold and ff_hot, below VSS - 0.2 V. Holding the
-       summing nodes at VCMI during RAZ was tried and took the bridges to
-       -0.40 V at tt and -0.43 V at ss_cold, so it was not kept.
-     - ``step`` at every corner and ``run`` at every corner (printed
-       figures ``min_top_v`` and ``min_bridge_v``); listed in
-       ``signoff/pending``.
+     - In every reset phase (RAZ and phi1) the summing nodes are taken to
+       VCMI, the outputs to VCM and the OTA's first-stage outputs to cm1,
+       so each reset starts from the operating point. Three earlier
+       attempts were dropped (design notes 2.16). In the run bench the
+       lowest top node is now 0.000, 0.000 and 0.000 V and the lowest
+       bridge node 0.000, -0.027 and 0.000 V at tt, ss_cold and ff_hot,
+       where they were -0.202, -0.331 and -0.133 V and -0.287, -0.370 and
+       -0.283 V. The same runs read the whole DAC within 0.124, 0.106 and
+       0.191 LSB. The step bench reads settling of 0.048 and 0.081 LSB and
+       a lowest bridge node of 0.058 and 0.211 V at ss_cold and ff_hot,
+       the startup bench 2 us at every corner, the slow ramp 1 us at
+       ss_cold and the testmode bench 0.0146 % at tt (commit 8bfafbc).
+     - ``run`` at every corner (printed figures ``min_top_v`` and
+       ``min_bridge_v``), ``step``, ``startup``, ``slowramp`` and
+       ``testmode``.
    * - DR-30
      - The 1 ms supply ramp had not been run on the rebuilt OTA, only the
        1 us ramp and a standby release.

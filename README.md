@@ -92,11 +92,18 @@ clkgen row includes the line gates against phi2d (design notes 1.15, 2.15).
 | Lowest top node, run bench (printed) | -0.202 V | -0.331 V | -0.133 V | run |
 | Lowest bridge node, run bench (printed) | -0.287 V | -0.370 V | -0.283 V | run |
 
-The run bench's top and bridge nodes fall below VSS - 0.2 V in the first
-microseconds after a standby release, which is open (design notes 2.16,
-`signoff/pending`). The same runs read the whole DAC within 0.124,
-0.106 and 0.191 LSB (8 LSB) and the output common mode at ready 3.9, 2.3
-and 6.6 mV from its final value at tt, ss_cold and ff_hot.
+The same runs read the whole DAC within 0.124, 0.106 and 0.191 LSB (8 LSB)
+and the output common mode at ready 3.9, 2.3 and 6.6 mV from its final
+value at tt, ss_cold and ff_hot. The run bench's top and bridge nodes fell
+below VSS - 0.2 V in the first microseconds after a standby release. Each
+reset phase now also takes the summing nodes to VCMI, the outputs to VCM
+and the first-stage outputs to cm1 (design notes 2.16). At commit 8bfafbc
+the run bench's lowest top node reads 0.000 V at every corner and its
+lowest bridge node 0.000, -0.027 and 0.000 V at tt, ss_cold and ff_hot,
+and the whole DAC and the common mode at ready read as above. The same commit
+reads 2 us of start-up at every corner, 1 us after the slow ramp at
+ss_cold, 0.048 and 0.081 LSB of settling at ss_cold and ff_hot, and
+0.0146 % test-mode recovery at tt (`signoff sim`, outside CI).
 
 Cs is sized for the extracted bridge parasitic of about 62 fF, against an
 extracted MSB unit cell drawn in the same grid (design notes 4.8). The
