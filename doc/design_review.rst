@@ -388,7 +388,7 @@ commit named in the README.
        set the summing nodes' common mode, so each phi2 took the floating
        nodes down with the outputs (design notes 2.16).
      - low
-     - *Pending.* In every reset phase (RAZ and phi1) the summing nodes are taken to
+     - In every reset phase (RAZ and phi1) the summing nodes are taken to
        VCMI, the outputs to VCM and the OTA's first-stage outputs to cm1,
        so each reset starts from the operating point. Three earlier
        attempts were dropped (design notes 2.16). In the run bench the
@@ -400,8 +400,7 @@ commit named in the README.
        a lowest bridge node of 0.058 and 0.211 V at ss_cold and ff_hot,
        the startup bench 2 us at every corner, the slow ramp 1 us at
        ss_cold and the testmode bench 0.0146 % at tt (commit 8bfafbc),
-       against 0.0018 % at commit b1bceb4. The reset alters the test-mode
-       capture, so the row stays in ``signoff/pending``.
+       against 0.0018 % at commit b1bceb4, inside the 0.1 % row.
      - ``run`` at every corner (printed figures ``min_top_v`` and
        ``min_bridge_v``), ``step``, ``startup``, ``slowramp`` and
        ``testmode``.

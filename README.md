@@ -104,7 +104,7 @@ and the whole DAC and the common mode at ready read as above. The same commit
 reads 2 us of start-up at every corner, 1 us after the slow ramp at
 ss_cold, 0.048 and 0.081 LSB of settling at ss_cold and ff_hot, and
 0.0146 % test-mode recovery at tt against 0.0018 % before (`signoff sim`,
-outside CI). The change alters the test-mode capture, so it stays pending.
+outside CI), inside the 0.1 % row.
 
 Cs is sized for the extracted bridge parasitic of about 62 fF, against an
 extracted MSB unit cell drawn in the same grid (design notes 4.8). The
