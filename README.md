@@ -153,7 +153,7 @@ ranges, and the testmode bench at ss_cold and ff_hot and with mismatch on;
 Test-mode captures are read by `python3 -m kabdwa.testmode CAPTURE`. In a
 noiseless simulation one capture a unit recovers its error. On silicon each
 capture carries noise, which `make noise` estimates from .noise and kT/C
-(`doc/noise.csv`, written at commit abb0e3c, schematic transistors with the
+(`doc/noise.csv`, written at commit 442c91b, schematic transistors with the
 extracted LSB sub-array), because ngspice has no periodic noise analysis.
 The OTA's noise in the phi2 network dominates the kT/C of the resets (design
 notes 2.17). The table gives the estimate.
