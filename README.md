@@ -43,68 +43,51 @@ clocked by CLKL, which rises with phi2.
 ## Results
 
 The DAC benches simulate schematic transistors with the drawn LSB sub-array
-extracted from its layout. Every figure in the first table comes from one
-`.ci/run` on a clean clone of commit 66bb14a (`signoff run
-signoff/dac.toml`, which ended SIGNOFF OPEN with every row met but the
-logic's five, listed in `signoff/pending`, and both faults caught), but for
-the two schematic rows. Those give settling and INL on the schematic alone
-(`signoff sim signoff/dac.toml step inl --corner C --schematic`, commit
-66bb14a, outside CI). The model rows are figures of the real-number model,
-whose parameters come from each corner's own block simulations (schematic
-blocks and the extracted LSB sub-array).
+extracted from its layout. Every figure in the table comes from one
+`.ci/run` on a clean clone of commit 442c91b (`signoff run
+signoff/dac.toml`), but for the two schematic rows, which come from `make
+datasheet-schematic` (`signoff sim signoff/dac.toml step inl --schematic`,
+same circuits, outside CI). The model rows are figures of the real-number
+model, whose parameters come from each corner's own block simulations
+(schematic blocks and the extracted LSB sub-array). `doc/datasheet.md` gives
+every row with its limit and the run that made it.
 
 | Row (limit) | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Settling after a full-scale step (0.5 LSB), LSB sub-array extracted | 0.051 LSB | 0.046 LSB | 0.078 LSB | step |
-| Settling, schematic | 0.046 LSB | 0.045 LSB | 0.074 LSB | step |
-| INL at 17 codes, DWA off (1.5 LSB), LSB sub-array extracted | 0.149 LSB | 0.138 LSB | 0.172 LSB | inl |
+| Settling after a full-scale step (0.5 LSB), LSB sub-array extracted | 0.055 LSB | 0.048 LSB | 0.081 LSB | step |
+| Settling, schematic | 0.051 LSB | 0.047 LSB | 0.077 LSB | step |
+| INL at 17 codes, DWA off (1.5 LSB), LSB sub-array extracted | 0.149 LSB | 0.139 LSB | 0.167 LSB | inl |
 | INL, schematic | 0.532 LSB | 0.376 LSB | 0.727 LSB | inl |
-| Offset at mid-code, mean and 3 sigma of 30 samples (15 mV) | -6.9 to +7.2 mV | -7.0 to +7.3 mV | -6.9 to +7.2 mV | offset |
-| Whole DAC from power-up, logic acting (8 LSB) | 0.123 LSB | 0.092 LSB | 0.191 LSB | run |
-| Output common mode at ready, from its final value | 2.8 mV | 2.2 mV | 1.1 mV | run |
+| Offset at mid-code, mean and 3 sigma of 30 samples (15 mV) | -6.9 to +7.2 mV | -7.0 to +7.3 mV | -6.8 to +7.1 mV | offset |
+| Whole DAC from power-up, logic acting (8 LSB) | 0.124 LSB | 0.106 LSB | 0.191 LSB | run |
+| Output common mode at ready, from its final value | 3.9 mV | 2.3 mV | 6.6 mV | run |
 | Supply power in conversion (run bench) | 1.22 mW | 0.83 mW | 1.90 mW | run |
+| Lowest top node, run bench (VSS - 0.2 V) | 0.000 V | 0.000 V | 0.000 V | run |
+| Lowest bridge node, run bench (VSS - 0.2 V) | 0.000 V | -0.027 V | 0.000 V | run |
+| Lowest top and bridge node, step bench | 0.232, 0.118 V | 0.160, 0.058 V | 0.346, 0.211 V | step |
 | Power at 2 MS/s (4 mW, tt) | 1.26 mW | | | power |
-| Standby current (2 uA, tt) | 0.026 uA | | | standby |
-| Test-mode recovery (0.1 % of a unit, tt) | 0.0014 % | | | testmode |
+| Standby current (2 uA, tt) | 0.025 uA | | | standby |
+| Test-mode recovery (0.1 % of a unit, tt) | 0.0146 % | | | testmode |
 | Model INL with DWA, worst of 30 seeds at the kit's matching (1 LSB, stretch 0.5 LSB) | 0.076 LSB | 0.140 LSB | 0.185 LSB | model |
 | Model INL without DWA, same seeds (printed) | 0.691 LSB | 0.628 LSB | 0.770 LSB | model |
 | Model INL with DWA at a unit mismatch of 0.5 % (1 LSB) | 0.356 LSB | 0.442 LSB | 0.460 LSB | model |
 | Model INL without DWA at 0.5 % (printed) | 2.92 LSB | 2.86 LSB | 3.00 LSB | model |
-| Model against the extracted transistors at 16 codes (0.5 LSB) | 0.013 LSB | 0.014 LSB | 0.019 LSB | agree |
-| Start-up of bias, first-stage and output common mode (20 us) | 3.0 us | 5.0 us | 2.5 us | startup |
-
-The rows below come from `signoff sim signoff/dac.toml BENCH --corner C`
-on the circuits and benches of commit ce230ef (LSB sub-array extracted),
-outside CI. The loop rows are the worse of codes 0 and 4095, and the
-clkgen row includes the line gates against phi2d (design notes 1.15, 2.15).
-
-| Row (limit) | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| Loop phase margin (60 deg) | 83.6 deg | 88.7 deg | 79.5 deg | loop |
+| Model against the extracted transistors at 16 codes (0.5 LSB) | 0.014 LSB | 0.014 LSB | 0.019 LSB | agree |
+| Loop phase margin, worse of codes 0 and 4095 (60 deg) | 83.6 deg | 88.6 deg | 79.4 deg | loop |
 | Common-mode loop phase margin (45 deg) | 116.3 deg | 114.5 deg | 116.6 deg | loop |
-| DC loop gain (80 dB budget) | 90.9 dB | 93.7 dB | 86.7 dB | loop |
+| DC loop gain, worse of codes 0 and 4095 (80 dB budget) | 90.9 dB | 93.7 dB | 86.7 dB | loop |
 | OTA's smallest saturation margin | 150 mV | 127 mV | 153 mV | loop |
-| Break before make of the phases and line gates (0.1 ns) | 0.28 ns | 0.36 ns | 0.21 ns | clkgen |
-| Start-up after a 1 ms ramp with the clock held (20 us) | 1.0 us | 0.5 us | 1.0 us | slowramp |
-| Settling after a full-scale step (0.5 LSB) | 0.051 LSB | 0.046 LSB | 0.078 LSB | step |
-| Lowest top node, step bench (printed) | 0.233 V | 0.161 V | 0.348 V | step |
-| Lowest bridge node, step bench (printed) | 0.122 V | 0.061 V | 0.214 V | step |
-| Lowest top node, run bench (printed) | -0.202 V | -0.331 V | -0.133 V | run |
-| Lowest bridge node, run bench (printed) | -0.287 V | -0.370 V | -0.283 V | run |
+| Start-up after a 1 us ramp and a standby release (20 us) | 2.0 us | 2.0 us | 2.0 us | startup |
+| Start-up after a 1 ms ramp with the clock held (20 us) | 1.0 us | 1.0 us | 1.5 us | slowramp |
+| Break before make of the phases and line gates (0.1 ns) | 0.28 ns | 0.36 ns | 0.24 ns | clkgen |
+| Logic bench failures (0), reset test unknown outputs (0) | 0, 0 | | | logic, reset |
+| Routed logic: setup and hold slack (0 ns), violations (0) | 16.97 ns, 0.113 ns, 0 | | | flow |
 
-The same runs read the whole DAC within 0.124, 0.106 and 0.191 LSB (8 LSB)
-and the output common mode at ready 3.9, 2.3 and 6.6 mV from its final
-value at tt, ss_cold and ff_hot. The run bench's top and bridge nodes fell
-below VSS - 0.2 V in the first microseconds after a standby release. Each
-reset phase now also takes the summing nodes to VCMI, the outputs to VCM
-and the first-stage outputs to cm1 (design notes 2.16). At commit 8bfafbc
-the run bench's lowest top node reads 0.000 V at every corner and its
-lowest bridge node 0.000, -0.027 and 0.000 V at tt, ss_cold and ff_hot,
-and the whole DAC and the common mode at ready read as above. The same commit
-reads 2 us of start-up at every corner, 1 us after the slow ramp at
-ss_cold, 0.048 and 0.081 LSB of settling at ss_cold and ff_hot, and
-0.0146 % test-mode recovery at tt against 0.0018 % before (`signoff sim`,
-outside CI), inside the 0.1 % row.
+Each reset phase (RAZ and phi1) also takes the summing nodes to VCMI, the
+outputs to VCM and the first-stage outputs to cm1, which keeps the top and
+bridge nodes above VSS after a standby release (design notes 2.16). It
+raised the test-mode error at tt from 0.0018 % to 0.0146 %. The PH2D delay
+waits for the line gates of the drawn LSB sub-array (design notes 2.15).
 
 Cs is sized for the extracted bridge parasitic of about 62 fF, against an
 extracted MSB unit cell drawn in the same grid (design notes 4.8). The
