@@ -164,13 +164,18 @@ from power-up at the typical corner; the second runs the tests that CI runs.
     make setup run
     make setup test
 
-`make setup` installs the Python packages (pytest, NumPy and gdstk from
-PyPI). `make all` builds the logic's co-simulation view, its standard-cell
+`make setup` installs the Python packages (pytest, NumPy, gdstk and
+matplotlib from PyPI). `make all` builds the logic's co-simulation view, its standard-cell
 netlist, the real-number model's Verilator binary in `build/model/` and the
 GDS files of the LSB sub-array and the MSB unit cell in `build/layout/`;
 `make layout-picture` renders `doc/lsb_array.png` from the sub-array's GDS. `make tables
 sizes` and `make switch-sizes` print the device sizes from gm/ID and switch
 tables.
+
+`make noise` writes `doc/noise.csv`, the noise estimate at the three
+corners. `make datasheet RUN=DIR RUN_COMMIT=FILE` writes `doc/datasheet.md`
+and its plots from a sign-off run of `signoff/dac.toml` and the schematic run
+of `make datasheet-schematic`.
 
 Three targets run benches outside CI: `make crossings` runs the short
 benches at the crossing corners of `signoff/crossings.toml`,
@@ -424,17 +429,23 @@ machine.
 | slowramp | 1.7 to 2.3 min (outside CI, three runs side by side) | 3 corners |
 | clkgen | 1.3 to 1.6 min | 3 corners |
 
-The whole `.ci/run` took 21 minutes and 110 CPU-minutes (user and system
-time of all its processes), within the 45 minutes allowed and the 30 aimed
-at, with nothing else on the machine: about 2 minutes of set-up, tests,
-build and the LSB sub-array's sign-off, then `signoff run signoff/dac.toml`,
-its two faults included. An offset sample took 0.2 to 0.3 minutes against
-0.7 to 1.1 in the CI run at commit d41511b, mostly from the raised charge
-floor (design notes 1.13). CI sets
-its job count from the available memory, since the power and standby
-benches hold about 8 GB each for the logic's 1,187 standard cells (6 jobs
-here), and never above the core count. A second `.ci/run`, on a clean clone
-of commit c1b6f56, whose circuits and benches are those of 66bb14a, had
-100 MB less free memory, ran 5 jobs and took 31 minutes and 140
-CPU-minutes, with the same figures. A 2-core machine runs 2 jobs and needs
-about 55 to 70 minutes for the same work, inside CI's 120.
+The `.ci/run` on a clean clone of commit 442c91b, with an empty HOME,
+ended SIGNOFF PASS for both configurations, with the pending list holding
+only the datasheet, which the next commit added. It took 53 minutes and
+203 CPU-minutes (user and system time of all its processes) with 5 jobs on
+8 cores, while the noise estimate and the schematic step and inl runs of
+the datasheet used three more cores beside it for about 10 minutes. That is
+inside the 220 CPU-minutes aimed at but over the 45 minutes allowed for
+wall time on 8 cores. It was not repeated with the machine to itself. The
+earlier runs at commits 66bb14a and c1b6f56, without the logic's flow, the
+slow ramp and the loop's second operating point, took 21 and 31 minutes
+and 110 and 140 CPU-minutes. CI sets its job count from the available
+memory, since the power and standby benches hold about 8 GB each for the
+logic's 1,187 standard cells, and never above the core count. The flow
+bench runs OpenROAD on 4 threads for about 4.5 minutes. A 2-core machine
+runs 2 jobs and needs about 100 minutes for 203 CPU-minutes, inside CI's
+120 with little margin.
+
+`signoff run signoff/dac.toml --release` was started on the clean clone at
+commit 22e893d, with the pending list empty, and had not ended when this
+was written, so no release verdict is recorded.
