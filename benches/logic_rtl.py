@@ -74,7 +74,7 @@ def main():
         if arguments.bench == "reset":
             check_no_initial_values()
         with open(folder / f"{top}.log", "w") as log:
-            run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image), *RTL, *sources], log)
+            run(["iverilog", "-g2012", "-Wall", "-I", "tests/rtl", "-s", top, "-o", str(image), *RTL, *sources], log)
             for plusargs in runs:
                 output = run(["vvp", "-n", "-N", str(image), *plusargs], log)
                 found = summary.findall(output)

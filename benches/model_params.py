@@ -267,26 +267,33 @@ def write_params(path, rows, title):
             stream.write(f"{name} {value:.10g}\n")
 
 
+def signoff_environment(program):
+    """signoff's run folder, netlist and corner, from the SIGNOFF_* variables of a command bench."""
+    try:
+        return {
+            "folder": os.environ["SIGNOFF_DIR"],
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "corner": {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("vrefp", "vrefn", "vcm")},
+            "name": os.environ["SIGNOFF_CORNER"],
+            "celsius": float(os.environ["SIGNOFF_TEMP"]),
+        }
+    except KeyError as err:
+        raise SystemExit(f"{program}: {err.args[0]} is not set")
+
+
 def from_environment():
     """Parameters at signoff's corner, written to $SIGNOFF_DIR/model.params; their path."""
+    run = signoff_environment("model_params")
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner = {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("vrefp", "vrefn", "vcm")}
-        name = os.environ["SIGNOFF_CORNER"]
-    except KeyError as err:
-        raise SystemExit(f"model_params: {err.args[0]} is not set")
-    try:
-        rows = corner_params(folder, header, netlist, corner)
+        rows = corner_params(run["folder"], run["header"], run["netlist"], run["corner"])
     except (SimulationError, OSError, ValueError) as err:
         raise SystemExit(f"model_params: {err}")
     for key, value, source in rows:
         print(f"parameter {key:<10s} {value: .6e}  ({source})")
-    path = os.path.join(folder, "model.params")
-    write_params(path, rows, f"model parameters at {name}, written by benches/model_params.py")
+    path = os.path.join(run["folder"], "model.params")
+    write_params(path, rows, f"model parameters at {run['name']}, written by benches/model_params.py")
     return path
-
 
 if __name__ == "__main__":
     from_environment()

@@ -35,7 +35,7 @@ from kabdwa.noise import (  # noqa: E402
     spectrum_variance,
 )
 from kabdwa.waveform import WaveformError, read_wrdata  # noqa: E402
-from model_params import SimulationError, corner_params, needed, simulate  # noqa: E402
+from model_params import SimulationError, corner_params, needed, signoff_environment, simulate  # noqa: E402
 
 AVERAGE = 64
 UNITS = 126
@@ -86,16 +86,9 @@ def estimate(folder, header, netlist, corner, celsius):
 
 
 def main():
+    run = signoff_environment("noise")
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        corner = {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in ("vrefp", "vrefn", "vcm")}
-        celsius = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as err:
-        raise SystemExit(f"noise: {err.args[0]} is not set")
-    try:
-        figures = estimate(folder, header, netlist, corner, celsius)
+        figures = estimate(run["folder"], run["header"], run["netlist"], run["corner"], run["celsius"])
     except (SimulationError, NoiseError, WaveformError, OSError, ValueError) as err:
         raise SystemExit(f"noise: {err}")
     for name, number, about in figures:

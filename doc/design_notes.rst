@@ -609,9 +609,11 @@ nodes from VCMI (0.30 V at ss_cold) below VSS. The output common mode
 came within 20 mV of VCM only at 7.3 us.
 
 The fix restores the operating point in every reset phase (RAZ and phi1).
-In dac_core a pair of NMOS takes the summing nodes to VCMI and a pair of
-low-threshold transmission gates takes the outputs to VCM, driven from the
-cf_array's RZB through a local inverter. In the OTA a 1 um low-threshold
+In the cm_reset block (spice/cm_reset.spice), which dac_core and the
+phi2 network of the loop, model and noise benches both hold, a pair of NMOS
+takes the summing nodes to VCMI and a pair of low-threshold transmission
+gates takes the outputs to VCM, driven from the cf_array's RZB through a
+local inverter. In the OTA a 1 um low-threshold
 NMOS joins the first-stage outputs to cm1 during the same phase, so the
 first stage leaves each reset at its own equilibrium with the input pair
 in range. Once RAZ has ended none of these switches closes again. In test

@@ -13,9 +13,9 @@ LOGIC_PYTHON     := $(or $(PYTHON_EXE),python3)
 # ==============================================================================
 # RTL testbench
 # ==============================================================================
-$(LOGIC_BUILD)/tb_dac_logic.vvp: $(LOGIC_RTL) tests/rtl/tb_dac_logic.sv
+$(LOGIC_BUILD)/tb_dac_logic.vvp: $(LOGIC_RTL) tests/rtl/tb_dac_logic.sv tests/rtl/dac_logic_signals.svh
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s tb_dac_logic -o $@ $^
+	iverilog -g2012 -Wall -I tests/rtl -s tb_dac_logic -o $@ $(filter %.sv,$^)
 
 logic-test: $(LOGIC_BUILD)/tb_dac_logic.vvp
 	vvp -n -N $<

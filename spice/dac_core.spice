@@ -19,20 +19,8 @@ xota  SUMP SUMN OUTP OUTN CMC VBP VBN VCASP VCASN STBY RZB VDD VSS ota
 xcmfb OUTP OUTN VCM VCMC CMC PH1 PH1B PH2 PH2B VDD VSS cmfb
 xcf   SUMP SUMN OUTP OUTN RAZ PH1 RZB VDD VSS cf_array
 
-* common-mode reset
-* RAZ resets Cf only differentially. In the same phase the summing nodes are
-* also taken to VCMI and the outputs to VCM, so that Cf leaves standby with
-* the common-mode charge of operation and each reset starts the OTA from its
-* operating point. Note that they also close in every test-mode reset, where
-* they raise the testmode bench's error at tt from 0.0018 to 0.0146 %.
-xrzc_n rzc RZB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrzc_p rzc RZB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsrp   SUMP rzc VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsrn   SUMN rzc VCMI VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xorp_n OUTP rzc VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xorp_p OUTP RZB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xorn_n OUTN rzc VCM  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xorn_p OUTN RZB VCM  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* common-mode reset in RAZ: summing nodes to VCMI, outputs to VCM
+xcmr  SUMP SUMN OUTP OUTN VCMI VCM RZB VDD VSS cm_reset
 
 * TH buffers, sub-arrays and wiring
 .include spice/dac_array.spice

@@ -21,6 +21,7 @@ BENCH_FILES = (
     "model/ideal.params",
     "tests/rtl/tb_logic_bench.sv",
     "tests/rtl/tb_logic_reset.sv",
+    "tests/rtl/dac_logic_signals.svh",
     "tests/cases/unit_errors.txt",
 )
 PLANTED = ("dwa_wrap_64", "test_side_inverted", "raz_one_short")

@@ -9,18 +9,7 @@ module tb_dac_logic;
 
     logic        clk       = 1'b0;
     logic        rst_n     = 1'b0;
-    logic [11:0] code      = '0;
-    logic        dwa_en    = 1'b0;
-    logic        test_en   = 1'b0;
-    logic        test_side = 1'b0;
-    logic [5:0]  test_unit = 6'd63;
-    logic        stby      = 1'b0;
-    logic [62:0] th_msb;
-    logic [62:0] th_lsb;
-    logic        sel_p;
-    logic        sel_n;
-    logic        raz;
-    logic        ready;
+    `include "dac_logic_signals.svh"
 
     int passed = 0;
     int failed = 0;

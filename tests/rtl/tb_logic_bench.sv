@@ -32,18 +32,7 @@ module tb_logic_bench;
     logic        clk       = 1'b0;
     logic        clkl;
     logic        rst_n     = 1'b0;
-    logic [11:0] code      = '0;
-    logic        dwa_en    = 1'b0;
-    logic        test_en   = 1'b0;
-    logic        test_side = 1'b0;
-    logic [5:0]  test_unit = 6'd63;
-    logic        stby      = 1'b0;
-    logic [62:0] th_msb;
-    logic [62:0] th_lsb;
-    logic        sel_p;
-    logic        sel_n;
-    logic        raz;
-    logic        ready;
+    `include "dac_logic_signals.svh"
     real         outp;
     real         outn;
 
@@ -134,35 +123,17 @@ module tb_logic_bench;
     real side_units [2];
     bit  with_errors;
 
-    task automatic read_unit_errors(input string path);
-        int    file;
-        int    line_number;
-        int    next;
-        string line;
-        string name;
-        string expected;
-        real   percent;
-
-        file = $fopen(path, "r");
-        if (file == 0)
-            $fatal(1, "%s: cannot open the error file", path);
-        line_number = 0;
-        next = 0;
-        while ($fgets(line, file) > 0) begin
-            line_number++;
-            if (line.len() == 0 || line[0] == "#")
-                continue;
-            if (next == 126)
-                $fatal(1, "%s, line %0d: text after the last unit", path, line_number);
-            expected = $sformatf("%s%0d", next < 63 ? "p" : "n", next % 63);
-            if ($sscanf(line, "%s = %f", name, percent) != 2 || name != expected)
-                $fatal(1, "%s, line %0d: '%s = ERROR %%' expected", path, line_number, expected);
-            unit_error[next / 63][next % 63] = percent / 100.0;
-            next++;
+    // The errors are the model's own, which it reads from the file given by
+    // +errors=, as fractions of the MSB unit; without the file they are zero.
+    // The model has read its files once the first cycle has run.
+    task automatic take_unit_errors();
+        for (int s = 0; s < 2; s++) begin
+            side_units[s] = 0.0;
+            for (int i = 0; i < 63; i++) begin
+                unit_error[s][i] = model.msb_unit[s][i] / model.c_msb - 1.0;
+                side_units[s] += 1.0 + unit_error[s][i];
+            end
         end
-        $fclose(file);
-        if (next != 126)
-            $fatal(1, "%s: %0d units read, 126 expected", path, next);
     endtask
 
     function automatic real unit_reading(input int side, input int unit);
@@ -399,18 +370,9 @@ module tb_logic_bench;
     int randoms  [];
 
     initial begin
-        string error_path;
-
         $timeformat(-9, 0, " ns", 0);
 
-        with_errors = $value$plusargs("errors=%s", error_path);
-        if (with_errors)
-            read_unit_errors(error_path);
-        for (int s = 0; s < 2; s++) begin
-            side_units[s] = 0.0;
-            for (int i = 0; i < 63; i++)
-                side_units[s] += 1.0 + unit_error[s][i];
-        end
+        with_errors = $test$plusargs("errors=");
         randoms = new[RANDOM_CODES];
         foreach (randoms[k])
             randoms[k] = int'($urandom(seed) % 4096);
@@ -418,6 +380,7 @@ module tb_logic_bench;
         // Reset with the clock running
         repeat (4)
             step();
+        take_unit_errors();
         check_asleep("reset");
         rst_n = 1'b1;
         wake_up(2730, !with_errors, "reset");
