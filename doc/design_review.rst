@@ -323,7 +323,9 @@ the fix taken and the bench or run that covers it.
        bench runs its 16 codes in one deck; the model bench runs in
        Verilator. ``.ci/run`` prints its wall time and CPU-minutes.
      - ``.ci/run`` at commit 66bb14a: 21 minutes and 110 CPU-minutes, each
-       bench's time in the README.
+       bench's time in the README. With the flow, the slow ramp and the
+       loop's second operating point, at commit d6af7bc: 39 minutes and
+       201 CPU-minutes with 6 jobs (README, Run times).
    * - DR-37
      - The first phi2 after the full-scale step ended 0.285 LSB above its
        charge-sharing value at ss_cold, with the output flat and the step

@@ -429,23 +429,38 @@ machine.
 | slowramp | 1.7 to 2.3 min (outside CI, three runs side by side) | 3 corners |
 | clkgen | 1.3 to 1.6 min | 3 corners |
 
-The `.ci/run` on a clean clone of commit 442c91b, with an empty HOME,
-ended SIGNOFF PASS for both configurations, with the pending list holding
-only the datasheet, which the next commit added. It took 53 minutes and
-203 CPU-minutes (user and system time of all its processes) with 5 jobs on
-8 cores, while the noise estimate and the schematic step and inl runs of
-the datasheet used three more cores beside it for about 10 minutes. That is
-inside the 220 CPU-minutes aimed at but over the 45 minutes allowed for
-wall time on 8 cores. It was not repeated with the machine to itself. The
-earlier runs at commits 66bb14a and c1b6f56, without the logic's flow, the
-slow ramp and the loop's second operating point, took 21 and 31 minutes
-and 110 and 140 CPU-minutes. CI sets its job count from the available
-memory, since the power and standby benches hold about 8 GB each for the
-logic's 1,187 standard cells, and never above the core count. The flow
-bench runs OpenROAD on 4 threads for about 4.5 minutes. A 2-core machine
-runs 2 jobs and needs about 100 minutes for 203 CPU-minutes, inside CI's
-120 with little margin.
+Three `.ci/run`s on clean clones, each with an empty HOME and nothing else
+running on the 8-core, 24 GB machine, ended SIGNOFF PASS for both
+configurations with the pending list empty. Every row's figure in the last
+run's `values.csv` was the same as in the first's, read side by side, and
+the same as in the run at commit 442c91b that the results table and the
+datasheet name.
 
-`signoff run signoff/dac.toml --release` was started on the clean clone at
-commit 22e893d, with the pending list empty, and had not ended when this
-was written, so no release verdict is recorded.
+| Commit | Available memory | Jobs | Rows | Faults | Whole run | CPU-minutes |
+|---|---|---|---|---|---|---|
+| 0ccd06d | 23,711 MB | 6 | 30.4 min | 6.5 min | 41 min | 204.5 |
+| 4aa96fb | 23,424 MB | 5 | 31.8 min | 12.6 min | 48 min | 185.1 |
+| d6af7bc | 23,532 MB | 6 | 30.0 min | 6.1 min | 39 min | 200.9 |
+
+CPU-minutes are the user and system time of all of the run's processes.
+The fault runs come after the rows, and with 5 jobs they took twice as long.
+At 4aa96fb the job count still allowed 8.3 GB for each standard-cell run and
+1.7 GB for every other, and 300 MB less available memory than in the first
+run gave 5 jobs and 48 minutes, over the 45 allowed. From d6af7bc the count
+allows 8.1 GB for each standard-cell run, whose peak was 8.04 GB, and
+1.6 GB for every other run; the largest of the others, sampled every 5 s
+from the eleventh minute of the run at 4aa96fb to its end (which missed the
+step runs), peaked at 1.36 GB. So this machine runs 6 jobs whenever 22,560
+MB or more is available; it
+never goes above the core count. The earlier runs at commits 66bb14a and
+c1b6f56, without the logic's flow, the slow ramp and the loop's second
+operating point, took 21 and 31 minutes and 110 and 140 CPU-minutes. The
+flow bench runs OpenROAD on 4 threads for about 4.5 minutes. A 2-core
+machine runs 2 jobs and needs about 100 minutes for 201 CPU-minutes, inside
+CI's 120 with little margin; no such run was made.
+
+`signoff run signoff/dac.toml --release -j 6` on the clean clone of commit
+d6af7bc, after its `.ci/run` and with the pending list empty, ended
+SIGNOFF PASS (report.json: verdict PASS, release true, nothing left unrun):
+22 of 22 row items and all three faults passed, in 28.3 minutes of rows and
+6.1 of faults, with every row's figure as in that `.ci/run`.
