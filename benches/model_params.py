@@ -295,5 +295,6 @@ def from_environment():
     write_params(path, rows, f"model parameters at {run['name']}, written by benches/model_params.py")
     return path
 
+
 if __name__ == "__main__":
     from_environment()

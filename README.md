@@ -433,8 +433,8 @@ Three `.ci/run`s on clean clones, each with an empty HOME and nothing else
 running on the 8-core, 24 GB machine, ended SIGNOFF PASS for both
 configurations with the pending list empty. Every row's figure in the last
 run's `values.csv` was the same as in the first's, read side by side, and
-the same as in the run at commit 442c91b that the results table and the
-datasheet name.
+agreed with the run at commit 442c91b, which the results table and the
+datasheet name, to the digits that the table prints.
 
 | Commit | Available memory | Jobs | Rows | Faults | Whole run | CPU-minutes |
 |---|---|---|---|---|---|---|
@@ -451,13 +451,13 @@ allows 8.1 GB for each standard-cell run, whose peak was 8.04 GB, and
 1.6 GB for every other run; the largest of the others, sampled every 5 s
 from the eleventh minute of the run at 4aa96fb to its end (which missed the
 step runs), peaked at 1.36 GB. So this machine runs 6 jobs whenever 22,560
-MB or more is available; it
-never goes above the core count. The earlier runs at commits 66bb14a and
+MB or more is available; the count never goes above the core count. The earlier runs at commits 66bb14a and
 c1b6f56, without the logic's flow, the slow ramp and the loop's second
 operating point, took 21 and 31 minutes and 110 and 140 CPU-minutes. The
 flow bench runs OpenROAD on 4 threads for about 4.5 minutes. A 2-core
-machine runs 2 jobs and needs about 100 minutes for 201 CPU-minutes, inside
-CI's 120 with little margin; no such run was made.
+machine with 24 GB runs 2 jobs and needs about 100 minutes for 201
+CPU-minutes, inside CI's 120 with little margin; with less than 16,310 MB
+available it runs 1 job and would pass 120. No such run was made.
 
 `signoff run signoff/dac.toml --release -j 6` on the clean clone of commit
 d6af7bc, after its `.ci/run` and with the pending list empty, ended
