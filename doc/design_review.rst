@@ -494,3 +494,10 @@ the logic's benches and the logic's flow.
      - ``make predict CAPTURE=...`` prints the DWA-off INL of every code and
        states that the DWA-on INL is not predicted from a capture.
      - ``tests/test_model.py`` (prediction from an errors file).
+   * - DR-38
+     - Datasheet section 3 claimed every row over the operating conditions,
+       standby current too, which the specification binds at tt and 27 C
+       alone.
+     - medium
+     - Section 3 and the standby rows say tt, 27 C only.
+     - No test.

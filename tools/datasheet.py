@@ -23,6 +23,9 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 CONFIGS = ("signoff/dac.limits.toml", "signoff/blocks.toml", "signoff/dac.toml")
 LOGIC_BENCHES = ("logic", "reset", "flow")
 
+# rows that section 3 excepts from the operating conditions
+CONDITIONS = {"standby": "tt, 27 C only"}
+
 
 class DatasheetError(RuntimeError):
     """An input that the datasheet cannot be built from."""
@@ -171,6 +174,8 @@ def rows_table(rows, run, schematic, pending):
         if name not in run and not row_state(row, pending):
             raise DatasheetError(f"row {name} has no figure in the run")
         about = row["about"]
+        if name in CONDITIONS:
+            about = f"{about} ({CONDITIONS[name]})"
         if row.get("stretch"):
             about = f"{about} (stretch, gates nothing)"
         state = row_state(row, pending)
@@ -319,8 +324,9 @@ CLKL clocks the logic.
 
 ## 3. Operating conditions
 
-The rows of section 4 hold over the conditions below, which the three
-corners of every bench span.
+The rows of section 4 hold over the conditions below, except standby
+current, which is specified at 27 C. At 85 C and the fast corner, standby
+current exceeds 2 uA.
 
 | Quantity | Min | Typ | Max |
 |---|---|---|---|

@@ -66,7 +66,7 @@ every row with its limit and the run that made it.
 | Lowest bridge node, run bench (VSS - 0.2 V) | 0.000 V | -0.027 V | 0.000 V | run |
 | Lowest top and bridge node, step bench | 0.232, 0.118 V | 0.160, 0.058 V | 0.346, 0.211 V | step |
 | Power at 2 MS/s (4 mW, tt) | 1.26 mW | | | power |
-| Standby current (2 uA, tt) | 0.025 uA | | | standby |
+| Standby current (2 uA, tt, 27 C only) | 0.025 uA | | | standby |
 | Test-mode recovery (0.1 % of a unit, tt) | 0.0146 % | | | testmode |
 | Model INL with DWA, worst of 30 seeds at the kit's matching (1 LSB, stretch 0.5 LSB) | 0.076 LSB | 0.140 LSB | 0.185 LSB | model |
 | Model INL without DWA, same seeds (printed) | 0.691 LSB | 0.628 LSB | 0.770 LSB | model |

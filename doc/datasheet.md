@@ -69,8 +69,9 @@ CLKL clocks the logic.
 
 ## 3. Operating conditions
 
-The rows of section 4 hold over the conditions below, which the three
-corners of every bench span.
+The rows of section 4 hold over the conditions below, except standby
+current, which is specified at 27 C. At 85 C and the fast corner, standby
+current exceeds 2 uA.
 
 | Quantity | Min | Typ | Max |
 |---|---|---|---|
@@ -110,7 +111,7 @@ A row marked pending is listed in the project's pending list and is not met.
 | INL at 17 codes with the LSB sub-array empty and full among them, DWA off, nominal capacitors, gain and offset removed (extracted transistors) | at most 1.50 LSB | - | 0.376 / 0.532 / 0.727 | 0.139 / 0.149 / 0.167 | specification |
 | Untrimmed differential output offset at mid-code, mean and 3 sigma over 30 fixed-seed mismatch samples (schematic) | -15.00 to 15.00 mV | - | - | -6.98 / -6.86 to 7.16 / 7.26 | specification |
 | Power from the supply and the references at 2 MS/s, clock generator, drivers and logic included (transistors) | at most 4.00 mW | - | - | 1.26 | specification |
-| Supply current with standby asserted and the clock stopped, taken from a transient, logic leakage included (transistors) | at most 2.00 uA | - | - | 0.0247 | specification |
+| Supply current with standby asserted and the clock stopped, taken from a transient, logic leakage included (transistors) (tt, 27 C only) | at most 2.00 uA | - | - | 0.0247 | specification |
 | Largest error in recovering bench-injected 0.5% errors on 8 named MSB units, relative to the array mean (schematic) | at most 0.1 % of a unit | - | - | 0.0146 | specification |
 | Model INL with DWA, 64 samples averaged at each code, worst of 30 capacitor-mismatch seeds | at most 1.00 LSB | 0.0755 / 0.0755 / 0.185 | - | - | specification |
 | Stretch: model INL under the same conditions within 0.5 LSB (stretch, gates nothing) | at most 0.5 LSB | 0.0755 / 0.0755 / 0.185 | - | - | specification |
